@@ -1,0 +1,91 @@
+"""Box temperature coefficient after the one-point trim."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from algebraicref import measure, tester
+from algebraicref.benches import deck
+
+SWEEP = "dc temp -20 85 2.5"
+
+
+def readings_deck(run_dir, env):
+    header = deck.header_at(env["SIGNOFF_HEADER"], 1.8, 27, run_dir / "header_27.spice")
+    low, high = tester.READ_CODES
+    lines = ["tc readings at 27 C and 1.8 V"]
+    lines += deck.top_lines(header, env["SIGNOFF_NETLIST"], tester.UNTRIMMED_CODE, tsel=3, force_ohm=1)
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let unit_a = i(vforce)",
+        'echo "unit_a = $&unit_a"',
+        "let vref_read = v(vref)",
+        'echo "vref = $&vref_read"',
+        "alterparam s1=0",
+        "alterparam rforce=1e12",
+        "reset",
+        "op",
+        "let vn_read = v(tpin)",
+        'echo "vn = $&vn_read"',
+    ]
+    for name, code in (("vp_low", low), ("vp_high", high)):
+        lines += ["alterparam s1=1", "alterparam s0=0"]
+        lines += [f"alterparam {bit}={value}" for bit, value in deck.code_bits(code).items()]
+        lines += ["reset", "op", f"let {name} = v(tpin)", f'echo "{name} = ${name}"'.replace(f"${name}", f"$&{name}")]
+    lines += [".endc", ".end"]
+    path = run_dir / "readings.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def sweep_deck(run_dir, env, code, name="sweep"):
+    lines = [f"tc sweep at code {code}"]
+    lines += deck.top_lines(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code)
+    lines += [
+        ".control",
+        "set num_threads=1",
+        SWEEP,
+        f"wrdata {name}.txt v(vref) v(xdut.vn) v(xdut.vp) v(xdut.vc)",
+        ".endc",
+        ".end",
+    ]
+    path = run_dir / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def take_readings(run_dir, env):
+    path = readings_deck(run_dir, env)
+    values = deck.figures(deck.run_ngspice(path, run_dir / "readings.log"))
+    try:
+        return tester.Readings(unit_a=values["unit_a"], vn=values["vn"], vref=values["vref"],
+                               vp_low=values["vp_low"], vp_high=values["vp_high"])
+    except KeyError as missing:
+        raise RuntimeError(f"readings deck printed no {missing}") from None
+
+
+def sweep(run_dir, env, code, name="sweep"):
+    path = sweep_deck(run_dir, env, code, name)
+    deck.run_ngspice(path, run_dir / f"{name}.log")
+    temps, (vref, vn, vp, vc) = measure.read_wrdata(run_dir / f"{name}.txt")
+    return temps, vref, vn, vp, vc
+
+
+def main():
+    env = deck.environment()
+    run_dir = Path(env["SIGNOFF_DIR"])
+    readings = take_readings(run_dir, env)
+    code = tester.pick_code(readings)
+    temps, vref, vn, vp, vc = sweep(run_dir, env, code)
+    print(f"code = {code}")
+    print(f"unit_ua = {readings.unit_a * 1e6:.4f}")
+    print(f"vref27 = {float(np.interp(27.0, temps, vref)):.5f}")
+    print(f"tc_ppm = {measure.box_tc_ppm(temps, vref):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

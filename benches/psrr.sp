@@ -1,0 +1,35 @@
+AlgebraicRef supply rejection at 10 kHz
+.include ../ip/algebraicref.spice
+
+VDD vdd 0 dc {vdd} ac 1
+* pins through 1 kOhm, untrimmed code 8, test mux off
+VTRIM3 drive_trim3 0 {vdd}
+RTRIM3 drive_trim3 trim3 1k
+VTRIM2 drive_trim2 0 0
+RTRIM2 drive_trim2 trim2 1k
+VTRIM1 drive_trim1 0 0
+RTRIM1 drive_trim1 trim1 1k
+VTRIM0 drive_trim0 0 0
+RTRIM0 drive_trim0 trim0 1k
+VTSEL1 drive_tsel1 0 0
+RTSEL1 drive_tsel1 tsel1 1k
+VTSEL0 drive_tsel0 0 0
+RTSEL0 drive_tsel0 tsel0 1k
+
+* loads
+CTESTER tpin 0 10p
+CLOAD vref 0 20p
+RLOAD vref 0 1meg
+
+XDUT vdd 0 vref trim3 trim2 trim1 trim0 tsel1 tsel0 tpin algebraicref
+
+.control
+set num_threads=1
+op
+let vref_dc = v(vref)
+echo "vref_dc = $&vref_dc"
+ac lin 1 10k 10k
+let psrr_db = -db(v(vref))
+echo "psrr_db = $&psrr_db"
+.endc
+.end

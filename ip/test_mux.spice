@@ -1,0 +1,31 @@
+.subckt test_mux vdd vss pb vn vp tpin sel_vn sel_vn_b sel_vp sel_vp_b sel_bias sel_bias_b
+
+* vn gate
+XNVN vn sel_vn tpin vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ carries the low end of the range
+XPVN vn sel_vn_b tpin vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ lvt covers the middle at 1.6 v
+
+* vp gate
+XNVP vp sel_vp tpin vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPVP vp sel_vp_b tpin vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* bias copy gate
+XNBC copy sel_bias tpin vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPBC copy sel_bias_b tpin vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* bias copy leg
+XPCOPY copy copy_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ pb unit
+
+* copy gate switch
+* The copy gate is parked on vdd rather than left floating, so the leg draws nothing when deselected.
+XNGATE copy_gate sel_bias pb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ gate charge only
+XPGATE copy_gate sel_bias_b pb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long l cuts leakage into pb
+XPPARK copy_gate sel_bias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ gate charge only
+
+* wire load
+Ctpin tpin vss 30f
+Ccopy copy vss 3f
+Cgate copy_gate vss 3f
+Cvn vn vss 5f
+Cvp vp vss 5f
+Cpb pb vss 5f
+.ends test_mux
