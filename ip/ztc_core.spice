@@ -1,35 +1,35 @@
 .subckt ztc_core vdd vss pb vn vp vc trim_on3 trim_on2 trim_on1 trim_on0 trim_off3 trim_off2 trim_off1 trim_off0
 
 * nmos branch
-XMLN1 vn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ four pb units, about 1.9 ua
-XMLN2 vn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMLN3 vn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMLN4 vn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMLN1 vn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ four pb units, about 1.9 ua
+XMLN2 vn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLN3 vn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLN4 vn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN vn vn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ w/l 0.1 sets vn near 0.94 v, above its flat point, rising 0.59 mv/k
 
 * pmos base leg
-XMLP1 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ code 0 current, ten times the divider draw
-XMLP2 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMLP3 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMLP4 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMLP1 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ code 0 current, ten times the divider draw
+XMLP2 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLP3 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLP4 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMP vss vss vp vp sky130_fd_pr__pfet_01v8 w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ own well on vp; vp near 1.26 v at code 8 keeps the legs in saturation at sf_cold
 
 * trim legs, half units
-XMT0_1 vp gate0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ 0.24 ua step, about 35 ppm/c at code 0
-XMT1_1 vp gate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMT1_2 vp gate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMT2_1 vp gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMT2_2 vp gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMT2_3 vp gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMT2_4 vp gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMT3_1 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMT3_2 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMT3_3 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMT3_4 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMT3_5 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMT3_6 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMT3_7 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMT3_8 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMT0_1 vp gate0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 0.24 ua step, about 35 ppm/c at code 0
+XMT1_1 vp gate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMT1_2 vp gate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMT2_1 vp gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMT2_2 vp gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMT2_3 vp gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMT2_4 vp gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMT3_1 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMT3_2 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMT3_3 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMT3_4 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMT3_5 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMT3_6 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMT3_7 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMT3_8 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * trim gate switches
 XMSN0 gate0 trim_on0 pb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long l keeps hot leakage off pb
@@ -46,7 +46,7 @@ XMSP3 gate3 trim_off3 pb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0
 XMSU3 gate3 trim_on3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * divider of 94 kohm unit segments
-XRN_1 vn rn_1 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ 34 units, weight 0.275 on vn
+XRN_1 vn rn_1 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ 33 units, weight 0.319 on vn
 XRN_2 rn_1 rn_2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRN_3 rn_2 rn_3 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRN_4 rn_3 rn_4 vss sky130_fd_pr__res_high_po w=0.35 l=100
@@ -78,9 +78,8 @@ XRN_29 rn_28 rn_29 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRN_30 rn_29 rn_30 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRN_31 rn_30 rn_31 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRN_32 rn_31 rn_32 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRN_33 rn_32 rn_33 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRN_34 rn_33 vc vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRP_1 vp rp_1 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ 40 units, weight 0.234 on vp, 0.18 ua drawn
+XRN_33 rn_32 vc vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRP_1 vp rp_1 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ 52 units, weight 0.203 on vp, 0.15 ua drawn
 XRP_2 rp_1 rp_2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRP_3 rp_2 rp_3 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRP_4 rp_3 rp_4 vss sky130_fd_pr__res_high_po w=0.35 l=100
@@ -119,8 +118,20 @@ XRP_36 rp_35 rp_36 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRP_37 rp_36 rp_37 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRP_38 rp_37 rp_38 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRP_39 rp_38 rp_39 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRP_40 rp_39 vc vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRG_1 vc rg_1 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ 19 units to ground
+XRP_40 rp_39 rp_40 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRP_41 rp_40 rp_41 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRP_42 rp_41 rp_42 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRP_43 rp_42 rp_43 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRP_44 rp_43 rp_44 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRP_45 rp_44 rp_45 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRP_46 rp_45 rp_46 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRP_47 rp_46 rp_47 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRP_48 rp_47 rp_48 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRP_49 rp_48 rp_49 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRP_50 rp_49 rp_50 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRP_51 rp_50 rp_51 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRP_52 rp_51 vc vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRG_1 vc rg_1 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ 22 units to ground
 XRG_2 rg_1 rg_2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRG_3 rg_2 rg_3 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRG_4 rg_3 rg_4 vss sky130_fd_pr__res_high_po w=0.35 l=100
@@ -138,7 +149,10 @@ XRG_15 rg_14 rg_15 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRG_16 rg_15 rg_16 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRG_17 rg_16 rg_17 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRG_18 rg_17 rg_18 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRG_19 rg_18 vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRG_19 rg_18 rg_19 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRG_20 rg_19 rg_20 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRG_21 rg_20 rg_21 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRG_22 rg_21 vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * vc filter
 XCF1 vc vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28   $ 4.8 pf holds vc against the buffer's common node above 100 khz

@@ -15,7 +15,7 @@ def all_codes_deck(run_dir, env):
     lines += [".control", "set num_threads=1"]
     for code in tester.CODES:
         lines += [f"alterparam {bit}={value}" for bit, value in deck.code_bits(code).items()]
-        lines += ["reset", tc.SWEEP, f"wrdata code{code}.txt v(vref)"]
+        lines += ["reset", tc.SWEEP, f"wrdata code{code}.txt v(vref) v(xdut.vn) v(xdut.vp)"]
     lines += [".endc", ".end"]
     path = run_dir / "codes.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -35,7 +35,7 @@ def main():
     deck.run_ngspice(all_codes_deck(run_dir, env), run_dir / "codes.log")
     box, slopes = [], []
     for each in tester.CODES:
-        temps, (vref,) = measure.read_wrdata(run_dir / f"code{each}.txt")
+        temps, (vref, _, _) = measure.read_wrdata(run_dir / f"code{each}.txt")
         box.append(measure.box_tc_ppm(temps, vref))
         slopes.append(slope_ppm(temps, vref))
     best = int(np.argmin(box))
