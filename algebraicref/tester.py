@@ -23,7 +23,7 @@ STEP_UNITS = 0.5
 NMOS_UNITS = 4.0
 
 # divider: unit segment counts of r1 (vn), r2 (vp) and r3 (ground)
-SEGMENTS = (33, 52, 22)
+SEGMENTS = (34, 53, 22)
 SEGMENT_OHM = 186.7e3
 
 CENTRE_K = 273.15 + 32.5
@@ -31,12 +31,12 @@ CENTRE_K = 273.15 + 32.5
 # fixed coefficients, fitted by scripts/fit_tester.py to a trim run at tt;
 # vov_n_typical is a hand estimate of the nmos diode's overdrive
 COEFFICIENTS = {
-    "dvtp_dt": -1.6148e-03,
-    "kappa_p": 1.2266,
-    "kappa_n": 1.2266,
+    "dvtp_dt": -1.6154e-03,
+    "kappa_p": 1.2273,
+    "kappa_n": 1.2273,
     "vov_n_typical": 0.25,
-    "i_n_typical": 1.6450e-06,
-    "sn_typical": 5.1324e-04,
+    "i_n_typical": 1.6458e-06,
+    "sn_typical": 5.1386e-04,
 }
 
 

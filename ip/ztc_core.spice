@@ -46,7 +46,7 @@ XMSP3 gate3 trim_off3 pb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0
 XMSU3 gate3 trim_on3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * divider of 94 kohm unit segments
-XRN_1 vn rn_1 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ 33 units, weight 0.319 on vn
+XRN_1 vn rn_1 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ 34 units, weight 0.314 on vn
 XRN_2 rn_1 rn_2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRN_3 rn_2 rn_3 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRN_4 rn_3 rn_4 vss sky130_fd_pr__res_high_po w=0.35 l=100
@@ -78,8 +78,9 @@ XRN_29 rn_28 rn_29 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRN_30 rn_29 rn_30 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRN_31 rn_30 rn_31 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRN_32 rn_31 rn_32 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRN_33 rn_32 vc vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRP_1 vp rp_1 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ 52 units, weight 0.203 on vp, 0.15 ua drawn
+XRN_33 rn_32 rn_33 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRN_34 rn_33 vc vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRP_1 vp rp_1 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ 53 units, weight 0.201 on vp, 0.14 ua drawn
 XRP_2 rp_1 rp_2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRP_3 rp_2 rp_3 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRP_4 rp_3 rp_4 vss sky130_fd_pr__res_high_po w=0.35 l=100
@@ -130,7 +131,8 @@ XRP_48 rp_47 rp_48 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRP_49 rp_48 rp_49 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRP_50 rp_49 rp_50 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRP_51 rp_50 rp_51 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRP_52 rp_51 vc vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRP_52 rp_51 rp_52 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRP_53 rp_52 vc vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRG_1 vc rg_1 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ 22 units to ground
 XRG_2 rg_1 rg_2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRG_3 rg_2 rg_3 vss sky130_fd_pr__res_high_po w=0.35 l=100
