@@ -24,7 +24,6 @@ CARDS = ("tt", "ss", "sf", "fs")
 LENGTHS = (0.5, 1, 2, 4, 8)
 # width over length, swept on a log grid
 RATIOS = np.round(np.logspace(np.log10(0.03), np.log10(30), 25), 4)
-TEMPS = (-20, 27, 85)
 UNIT = "sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58"
 
 
@@ -45,7 +44,7 @@ def deck(card, length, folder):
         "ad={0.29*max(0.42,ratio*len)} as={0.29*max(0.42,ratio*len)} pd={2*max(0.42,ratio*len)+0.58} ps={2*max(0.42,ratio*len)+0.58}",
         ".control", "set num_threads=1"]
     for index, ratio in enumerate(RATIOS):
-        lines += [f"alterparam ratio={ratio}", "reset", "dc temp -20 85 53",
+        lines += [f"alterparam ratio={ratio}", "reset", "dc temp -20 85 5",
                   f"wrdata {folder}/r{index}.txt v(vn) v(vp)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -69,9 +68,11 @@ def sweep(card, length):
         if result.returncode != 0:
             raise RuntimeError(f"ngspice failed for {card} l={length}: {result.stdout[-400:]}")
         rows = [np.loadtxt(Path(folder) / f"r{index}.txt") for index in range(len(RATIOS))]
-    vn = np.array([row[:, 1] for row in rows])
-    vp = np.array([row[:, 3] for row in rows])
-    return {"vn": vn, "vp": vp}
+    temps = rows[0][:, 0]
+    # cold, 27 C and hot values of every ratio
+    pick = lambda column: np.array([[row[0, column], np.interp(27.0, temps, row[:, column]), row[-1, column]]
+                                    for row in rows])
+    return {"vn": pick(1), "vp": pick(3)}
 
 
 def main():
