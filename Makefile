@@ -1,7 +1,7 @@
 # AlgebraicRef
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps ctrl typical test signoff pytest pending sweeps clean
 

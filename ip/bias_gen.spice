@@ -7,7 +7,7 @@ XP2A ng pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 p
 XP2B ng pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ unit
 
 * nmos pair
-XN1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ w/l 1/3 for about 0.15 v overdrive at 1 ua
+XN1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ w/l 1/3 for about 0.15 v overdrive
 XN2A pb ng src vss sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ k of 8 lowers the gain from mirror offset
 XN2B pb ng src vss sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN2C pb ng src vss sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -18,7 +18,7 @@ XN2G pb ng src vss sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.
 XN2H pb ng src vss sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * source resistor
-XR1 src r1 vss sky130_fd_pr__res_high_po w=0.35 l=18   $ seven units set 1 ua at tt
+XR1 src r1 vss sky130_fd_pr__res_high_po w=0.35 l=18   $ seven units set 0.8 ua a branch at tt
 XR2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=18
 XR3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=18
 XR4 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=18
