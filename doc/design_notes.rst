@@ -12,7 +12,7 @@ PMOS diode cannot reach its flat point below the 1.6 V supply, so VP falls
 with temperature and the NMOS diode is set above its own flat point, where VN
 rises. The divider weights cancel the two slopes at code 8.
 
-The flat points were found by ``make sweeps`` (``scripts/diode_sweep.py``). Each
+The flat points were found on the schematic devices by ``make sweeps`` (``scripts/diode_sweep.py``). Each
 diode is fed by four pb units of the real bias_gen at 1.8 V, its W/L is swept
 from 0.03 to 30 at a fixed L, and the table gives the gate voltage at 27 C
 where the -20 C and 85 C values meet. Where W/L would need W under 0.42 um,

@@ -1,6 +1,9 @@
 Design failures
 ===============
 
+The figures in this file come from single-bench runs of the schematic with
+``signoff sim`` at one corner, made while the blocks were being sized.
+
 Bias law weaker than planned
     The core was first sized with a stand-in bias current rising as T^2.
     With the real bias_gen (about T^0.8, because res_high_po rises with
