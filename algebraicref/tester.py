@@ -24,18 +24,18 @@ NMOS_UNITS = 4.0
 
 # divider: unit segment counts of r1 (vn), r2 (vp) and r3 (ground)
 SEGMENTS = (34, 53, 22)
-SEGMENT_OHM = 186.7e3
+SEGMENT_OHM = 100.5e3   # w 0.35 um, l 100 um, heads included, tt at 27 c
 
 CENTRE_K = 273.15 + 32.5
 
 # fixed coefficients, fitted by scripts/fit_tester.py to a trim run at tt;
 # vov_n_typical is a hand estimate of the nmos diode's overdrive
 COEFFICIENTS = {
-    "dvtp_dt": -1.6154e-03,
-    "kappa_p": 1.2273,
-    "kappa_n": 1.2273,
+    "dvtp_dt": -1.6038e-03,
+    "kappa_p": 1.2269,
+    "kappa_n": 1.2269,
     "vov_n_typical": 0.25,
-    "i_n_typical": 1.6458e-06,
+    "i_n_typical": 1.5942e-06,
     "sn_typical": 5.1386e-04,
 }
 
@@ -99,18 +99,17 @@ def predicted_slopes_ppm(readings, coefficients=COEFFICIENTS):
         value = getattr(readings, name)
         if not math.isfinite(value) or value <= 0:
             raise ValueError(f"reading {name} is missing or not positive: {value}")
-    _, inv_sqrt_beta = fit_pmos(readings)
+    vt, inv_sqrt_beta = fit_pmos(readings)
     a, b = weights()
     sn = nmos_slope(readings, coefficients)
     slopes = []
     for code in CODES:
-        # vp of this code from the fit, then its own divider draw
-        current = leg_units(code) * readings.unit_a
+        # vp of this code from the fit, settled against its own divider draw
         vp = readings.vp_low
         for _ in range(4):
-            vp_current = current - divider_draw(vp, readings.vref, SEGMENTS[1])
-            vp = readings.vp_low + inv_sqrt_beta * (math.sqrt(vp_current) - math.sqrt(pmos_current(readings, READ_CODES[0], readings.vp_low)))
-        vov = inv_sqrt_beta * math.sqrt(vp_current)
+            current = pmos_current(readings, code, vp)
+            vp = vt + inv_sqrt_beta * math.sqrt(current)
+        vov = inv_sqrt_beta * math.sqrt(current)
         sp = coefficients["dvtp_dt"] + 0.5 * coefficients["kappa_p"] * vov / CENTRE_K
         slopes.append((a * sn + b * sp) / readings.vref * 1e6)
     return slopes

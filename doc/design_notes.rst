@@ -37,7 +37,7 @@ fs     4       0.805                        1.409
 The chosen point at tt, 1.8 V, 27 C and code 8 is VN = 0.930 V (nfet_01v8
 w = 0.42 um, l = 4 um, 1.6 uA, slope +0.51 mV/K) and VP = 1.276 V
 (pfet_01v8 w = 0.9 um, l = 1 um, 3.2 uA, slope -0.81 mV/K). The divider of
-94 kOhm unit segments (34 from VN, 53 from VP, 22 to ground) gives weights of
+100 kOhm unit segments (34 from VN, 53 from VP, 22 to ground) gives weights of
 0.314 and 0.201, and draws 0.14 uA from VP, 9% of the code 0 current.
 
 Trim
@@ -77,7 +77,7 @@ two VP readings, scales the NMOS overdrive by the square root of its current,
 and predicts the output slope at 32.5 C for every code. It returns the code
 whose predicted slope is nearest zero. Its fixed coefficients were fitted by
 ``scripts/fit_tester.py`` to a trim run at tt, where the PMOS slope fit leaves
-7.7 uV/K at most. The excess box TC of the procedure's code over the best
+7.8 uV/K at most. The excess box TC of the procedure's code over the best
 code was at most 13.7 ppm/C (ff_hot) in the run above.
 
 Buffer

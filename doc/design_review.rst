@@ -92,10 +92,10 @@ are those of ``signoff/algebraicref.toml``.
      - row ``startup_final_value`` (every corner, 10 samples),
        ``tests/test_bench_scripts.py``
    * - S2
-     - With VC fed from the 0.9 MOhm divider alone, the buffer's common
+     - With VC fed from the 1.1 MOhm divider alone, the buffer's common
        source node moves VC through the input pair's gate capacitance, and
        the phase margin at tt fell from 69 to 46 degrees.
      - serious
-     - 4.8 pF MIM on VC. Its 4 us time constant adds about 17 us to the
+     - 4.8 pF MIM on VC. Its 5 us time constant adds about 17 us to the
        start-up, which stays under 40 us.
      - ``stability`` and ``startup`` at every corner

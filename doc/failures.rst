@@ -13,7 +13,7 @@ Bias law weaker than planned
     l = 1 um, and the divider was reweighted.
 
 Phase margin lost at the buffer input
-    With VC driven only by the 0.9 MOhm divider, the buffer's phase margin at
+    With VC driven only by the 1.1 MOhm divider, the buffer's phase margin at
     tt was 45.5 degrees against 69 degrees from a stiff source, because the
     input pair's common source node moves VC through its gate capacitance.
     A 4.8 pF MIM capacitor on VC restored 69 degrees.
@@ -41,3 +41,10 @@ Tester procedure with guessed coefficients
     With coefficients estimated by hand, the procedure picked code 2 at tt,
     a box TC of 88.6 ppm/C against 11.3 ppm/C at the best code. The
     coefficients are now fitted to a trim run at tt by ``scripts/fit_tester.py``.
+
+Divider draw taken at twice its size in the procedure
+    The procedure kept a segment resistance of 187 kOhm after the divider's
+    segments were halved to l = 100 um (100.5 kOhm each at tt), so it took the
+    divider's draw from VN and VP at half its size. Its coefficients had been
+    fitted with the same error, so the codes picked were unchanged. The
+    constant now matches the segment, and the coefficients were fitted again.

@@ -1,21 +1,21 @@
 .subckt ztc_core vdd vss pb vn vp vc trim_on3 trim_on2 trim_on1 trim_on0 trim_off3 trim_off2 trim_off1 trim_off0
 
 * nmos branch
-XMLN1 vn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ four pb units, about 1.9 ua
+XMLN1 vn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ four pb units, about 1.6 ua
 XMLN2 vn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMLN3 vn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMLN4 vn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMN vn vn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ w/l 0.1 sets vn near 0.94 v, above its flat point, rising 0.59 mv/k
+XMN vn vn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ w/l 0.1 sets vn near 0.93 v, above its flat point, rising 0.5 mv/k
 
 * pmos base leg
 XMLP1 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ code 0 current, ten times the divider draw
 XMLP2 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMLP3 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMLP4 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMP vss vss vp vp sky130_fd_pr__pfet_01v8 w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ own well on vp; vp near 1.26 v at code 8 keeps the legs in saturation at sf_cold
+XMP vss vss vp vp sky130_fd_pr__pfet_01v8 w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ own well on vp; vp near 1.28 v at code 8 keeps the legs in saturation at sf_cold
 
 * trim legs, half units
-XMT0_1 vp gate0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 0.24 ua step, about 35 ppm/c at code 0
+XMT0_1 vp gate0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 0.2 ua step, about 13 ppm/c a code
 XMT1_1 vp gate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMT1_2 vp gate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMT2_1 vp gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -45,7 +45,7 @@ XMSN3 gate3 trim_on3 pb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 XMSP3 gate3 trim_off3 pb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSU3 gate3 trim_on3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* divider of 94 kohm unit segments
+* divider of 100 kohm unit segments
 XRN_1 vn rn_1 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ 34 units, weight 0.314 on vn
 XRN_2 rn_1 rn_2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRN_3 rn_2 rn_3 vss sky130_fd_pr__res_high_po w=0.35 l=100

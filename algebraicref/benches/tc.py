@@ -34,7 +34,7 @@ def readings_deck(run_dir, env):
     for name, code in (("vp_low", low), ("vp_high", high)):
         lines += ["alterparam s1=1", "alterparam s0=0"]
         lines += [f"alterparam {bit}={value}" for bit, value in deck.code_bits(code).items()]
-        lines += ["reset", "op", f"let {name} = v(tpin)", f'echo "{name} = ${name}"'.replace(f"${name}", f"$&{name}")]
+        lines += ["reset", "op", f"let {name} = v(tpin)", f'echo "{name} = $&{name}"']
     lines += [".endc", ".end"]
     path = run_dir / "readings.sp"
     path.write_text("\n".join(lines) + "\n")
