@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps ctrl typical test signoff pytest pending sweeps clean
+.PHONY: all deps ctrl typical test signoff pytest pending sweeps clean layout layout-png
 
 all: test
 
@@ -14,6 +14,20 @@ build/ctrl/ctrl.spice: rtl/ctrl.sv scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py
 
 ctrl: build/ctrl/ctrl.spice
+
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= $(PYTHON)
+
+build/layout/ztc_core.gds: layout/ztc_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ztc_core.tcl > build/layout/magic.log 2>&1 || (cat build/layout/magic.log; false)
+
+layout: build/layout/ztc_core.gds
+
+doc/ztc_core_layout.png: build/layout/ztc_core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/ztc_core.gds $@
+
+layout-png: doc/ztc_core_layout.png
 
 # the whole reference at the typical corner: vref, supply current, tc after the trim
 typical: deps ctrl

@@ -40,6 +40,87 @@ w = 0.42 um, l = 4 um, 1.6 uA, slope +0.51 mV/K) and VP = 1.276 V
 100 kOhm unit segments (34 from VN, 53 from VP, 22 to ground) gives weights of
 0.314 and 0.201, and draws 0.14 uA from VP, 9% of the code 0 current.
 
+Bias generator
+--------------
+
+The first bias generator was a strong-inversion beta multiplier whose
+current goes as 1/(beta R^2). Both diodes sit in strong inversion, so VREF
+moved about 107 mV per e-fold of current, and the res_high_po sheet alone
+moved the untrimmed VREF to 0.581 V (ss, 1.6 V, -20 C, res low) and 0.506 V
+(ff, 1.6 V, 85 C, res high). The current also rose about 25 %/V with the
+supply, so the line regulation was 5.0 %/V.
+
+The generator now sets each diode's current as beta V0^2, with V0 a
+resistor-ratio voltage of the multiplier, so that the sheet drops out of
+the overdrive. The multiplier runs its pair in weak inversion (N1 and N2 of
+ratio 8). N1's source sits on a tap of the resistor string, so that the
+tap carries both branch currents and rises to
+
+    V0 = 2 (R_bottom / R_top) n UT ln 8,
+
+about 0.30 V at 27 C, proportional to absolute temperature and free of the
+sheet. The multiplier's gate node is then VGS1 + V0, and a long nfet_01v8
+(NB, w = 1 um, l = 16 um) driven from it carries
+
+    I_B = (beta_NB / 2) (VGS1 - Vth + V0)^2,
+
+which is mirrored into pb. The corner cards move thresholds only, and the
+threshold of NB tracks that of N1, so I_B depends neither on the sheet nor
+on the threshold corner. A first version that put the resistor under N1
+alone multiplied the mirror's ratio error by R_x/(R - R_x), about 4.7, and
+gave a 36 % sigma of I_B over 16 mismatch samples. The tap shares one
+resistor between both branches, so a ratio error enters V0 at about its own
+size.
+
+Supply rejection comes from three changes. The pair and NB have
+self-cascodes of wide nfet_01v8_lvt devices. The copy of the multiplier
+current into N1 passes a pfet_01v8_lvt cascode whose gate (vcp) sits one
+narrow lvt VSG below the supply, so the copy's VSD follows the diode side's
+VSG at every supply. The pb mirror unit became pfet_01v8_lvt w = 20 um,
+l = 8 um everywhere (core legs, buffer, test mux copy, start-up sense),
+which cuts its change of current between 1.6 V and 1.98 V from 5.3 % to
+1.3 %. The multiplier's current now moves by 0.1 to 0.5 % over the supply
+range.
+
+Core resized
+------------
+
+The bias current rises about as T^0.8 again, so the two diodes keep their
+roles. The NMOS diode is nfet_01v8 w = 0.42 um, l = 8 um (VN near 1.02 V,
++0.82 mV/K) and the PMOS diode pfet_01v8 w = 1.8 um, l = 1 um (VP near
+1.20 V, -0.98 mV/K). The larger NMOS slope raises the PMOS weight to about
+0.23, which both widens the trim's reach and balances the threshold shifts
+of the sf and fs cards. The divider has 40 segments from VN, 48 from VP and
+22 to ground. Every mirror leg is one pb unit, with a base leg of four units
+and trim legs of 1, 2, 4 and 8 units, so all legs are the same device (two
+w = 5 um halves do not conduct as one w = 10 um device in the kit's binned
+models).
+
+Figures of the proposal, from plain ngspice operating points and .dc
+temperature sweeps of the schematic at code 8:
+
+============  ==========  ===============  ==============  ===============
+Corner        VREF (V)    Slope (ppm/C)    Zero-slope      VREF at 1.98 V
+                          code 8           code            less 1.6 V (mV)
+============  ==========  ===============  ==============  ===============
+tt            0.5524      +1               8               see tc
+ss_cold       0.5587      -21              10              1.7
+ff_hot        0.5479      +23              6.5             n/a
+sf_cold       0.5537      -2               8               1.6
+fs_cold       0.5491      -31              10              1.4
+ss, res low   0.5658      +13              7               1.7
+ff, 1.6 V,    0.5365      -26              10.5            2.4
+85 C, res hi
+============  ==========  ===============  ==============  ===============
+
+The sheet now moves VREF by 7 mV between the res corners at ss (31 mV
+before), and the untrimmed spread over the seven corners is 29 mV (80 mV
+with the first bias and the new core). Open points that the review and the
+benches must settle: the mismatch spread of I_B (3.7 % sigma in 21 samples
+at tt, against 4.9 % before), the trim codes over mismatch, the headroom of
+the PMOS legs at code 15 at sf_cold, start-up from zero at every corner with
+the extra cascode gate vcp, and the line regulation at the hot corners.
+
 Trim
 ----
 

@@ -1,0 +1,560 @@
+# sizes, kept equal to ip/ztc_core.spice
+set nbranch_units 4
+set base_units 4
+set trim_legs {1 2 4 8}
+set trim_w 5
+set unit_w 10
+set unit_l 2
+set unit_split 1
+set mn_w 0.42
+set mn_l 4
+set mp_w 0.9
+set mp_l 1
+set switch_w 0.42
+set switch_l 0.5
+set rn_segments 34
+set rp_segments 53
+set rg_segments 22
+set segment_w 0.35
+set segment_l 100
+set mim_units 3
+set mim_w 28
+set mim_l 28
+
+set cell ztc_core
+set out_dir build/layout
+
+# kit rules (um)
+array set rule {
+    grid        0.005
+    li_mcon     0.03
+    m3_width    0.30
+    mcon        0.17
+    mcon_m1     0.06
+    via1        0.26
+    via1_metal  0.03
+    via2        0.28
+    via2_m2     0.045
+    via2_m3     0.025
+    via3        0.32
+    via3_m3     0.03
+    via3_m4     0.005
+    tap         0.17
+    tap_end     0.48
+    tap_nwell   0.18
+    nwell_space 1.27
+    mim_m3      1.34
+}
+
+# spacings of this layout (um)
+set track_width 0.4
+set track_pitch 0.8
+set riser_width 0.4
+set riser_pitch 1.2
+set clearance 0.6
+set device_gap 0.4
+set via_step 0.45
+set resistor_margin 1.5
+set mim_gap 1.2
+set strap_width 1.0
+set edge_margin 3.0
+
+proc snap_um {value} {
+    global rule
+    return [format %.3f [expr {round($value / $rule(grid)) * $rule(grid)}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set left [snap_um [expr {min($x1, $x2)}]]
+    set right [snap_um [expr {max($x1, $x2)}]]
+    set bottom [snap_um [expr {min($y1, $y2)}]]
+    set top [snap_um [expr {max($y1, $y2)}]]
+    box values $left $bottom $right $top
+    paint $layer
+}
+
+# centre snapped first, so a cut keeps its full size
+proc square {layer x y size} {
+    set x [snap_um $x]
+    set y [snap_um $y]
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc mcon_at {x y} {
+    global rule
+    square li $x $y [expr {$rule(mcon) + 2 * $rule(li_mcon)}]
+    square m1 $x $y [expr {$rule(mcon) + 2 * $rule(mcon_m1)}]
+    square mcon $x $y $rule(mcon)
+}
+
+proc via1_at {x y} {
+    global rule
+    set pad [expr {$rule(via1) + 2 * $rule(via1_metal)}]
+    square m1 $x $y $pad
+    square m2 $x $y $pad
+    square via1 $x $y $rule(via1)
+}
+
+proc via2_at {x y} {
+    global rule
+    square m2 $x $y [expr {$rule(via2) + 2 * $rule(via2_m2)}]
+    square m3 $x $y [expr {max($rule(m3_width), $rule(via2) + 2 * $rule(via2_m3))}]
+    square via2 $x $y $rule(via2)
+}
+
+proc via3_at {x y} {
+    global rule
+    square m3 $x $y [expr {$rule(via3) + 2 * $rule(via3_m3)}]
+    square m4 $x $y [expr {max($rule(m3_width), $rule(via3) + 2 * $rule(via3_m4))}]
+    square via3 $x $y $rule(via3)
+}
+
+# geometry probes
+proc probe {cell layers x1 y1 x2 y2} {
+    load $cell
+    box values [snap_um $x1] [snap_um $y1] [snap_um $x2] [snap_um $y2]
+    select clear
+    select area $layers
+    set found [select bbox]
+    select clear
+    return $found
+}
+
+proc cell_bbox {cell} {
+    load $cell
+    select top cell
+    set found [box values]
+    select clear
+    return $found
+}
+
+proc make_device {generator args} {
+    load scratch
+    box values 0 0 0 0
+    magic::gencell $generator probe_device {*}$args
+    set made [instance list celldef probe_device]
+    select cell probe_device
+    delete
+    return $made
+}
+
+proc place {master name x y} {
+    set placed [getcell $master child 0 0 parent [snap_um $x] [snap_um $y]]
+    select cell $placed
+    identify $name
+    select clear
+}
+
+# mos terminals: source and drain stripes on metal1, gate pad on top
+proc mos_geometry {generator w l} {
+    set master [make_device $generator w $w l $l nf 1 guard 0 topc 1 botc 0]
+    lassign [cell_bbox $master] left bottom right top
+    lassign [probe $master {pdiff,ndiff,pdiffc,ndiffc,pfet,nfet,pfetlvt} $left $bottom $right $top] \
+        diff_left diff_bottom diff_right diff_top
+    set mid [expr {($diff_bottom + $diff_top) / 2.0}]
+    lassign [probe $master m1 $left $mid 0 [expr {$mid + 0.01}]] source_left - source_right -
+    lassign [probe $master m1 0 $mid $right [expr {$mid + 0.01}]] drain_left - drain_right -
+    lassign [probe $master m1 -0.005 $diff_top 0.005 $top] - gate_bottom - gate_top
+    return [dict create master $master left $left right $right bottom $bottom top $top \
+        diff_bottom $diff_bottom source [list $source_left $source_right] \
+        drain [list $drain_left $drain_right] gate [list $gate_bottom $gate_top]]
+}
+
+# common centroid order: half of each group mirrored about the middle, odd ones in the middle
+proc centroid_order {counts} {
+    set halves {}
+    set middle {}
+    dict for {group count} $counts {
+        dict set halves $group [expr {$count / 2}]
+        if {$count % 2} { lappend middle $group }
+    }
+    set total 0
+    dict for {group half} $halves { incr total $half }
+    set placed [dict map {group half} $halves { expr 0 }]
+    set left {}
+    for {set slot 0} {$slot < $total} {incr slot} {
+        set best ""
+        set best_lag -1.0
+        dict for {group half} $halves {
+            if {$half == 0 || [dict get $placed $group] >= $half} continue
+            set lag [expr {($slot + 0.5) * $half / double($total) - [dict get $placed $group]}]
+            if {$lag > $best_lag} { set best $group; set best_lag $lag }
+        }
+        lappend left $best
+        dict incr placed $best
+    }
+    return [concat $left $middle [lreverse $left]]
+}
+
+# tap ring in li over tap diffusion, cut free near the corners
+proc tap_ring {kind x1 y1 x2 y2} {
+    global rule
+    set t $rule(tap)
+    set e $rule(tap_end)
+    set diff [expr {$kind eq "n" ? "nsd" : "psd"}]
+    set cont [expr {$kind eq "n" ? "nsc" : "psc"}]
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $t}] $x1 [expr {$y2 - $t}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1 + $t}] $y2 [expr {$x2 - $t}] $y1 $x2 $y2] {
+        rect $diff $a $b $c $d
+        rect li $a $b $c $d
+    }
+    rect $cont [expr {$x1 + $e}] $y1 [expr {$x2 - $e}] [expr {$y1 + $t}]
+    rect $cont [expr {$x1 + $e}] [expr {$y2 - $t}] [expr {$x2 - $e}] $y2
+    rect $cont $x1 [expr {$y1 + $e}] [expr {$x1 + $t}] [expr {$y2 - $e}]
+    rect $cont [expr {$x2 - $t}] [expr {$y1 + $e}] $x2 [expr {$y2 - $e}]
+}
+
+# bundle tracks on metal2
+proc track_y {net} {
+    global tracks
+    return [dict get $tracks $net]
+}
+
+proc stub_down {x_left x_right y_from net} {
+    global rule
+    set y [track_y $net]
+    set x [expr {($x_left + $x_right) / 2.0}]
+    rect m1 $x_left $y $x_right $y_from
+    via1_at $x $y
+}
+
+proc gate_drop {x y_pad_bottom y_pad_top net} {
+    global rule via_step
+    set pad [expr {$rule(via1) + 2 * $rule(via1_metal)}]
+    set y_via1 [expr {$y_pad_top + $pad / 2.0}]
+    set y_via2 [expr {$y_via1 + $via_step}]
+    rect m1 [expr {$x - $pad / 2.0}] $y_pad_bottom [expr {$x + $pad / 2.0}] $y_via1
+    via1_at $x $y_via1
+    rect m2 [expr {$x - $pad / 2.0}] $y_via1 [expr {$x + $pad / 2.0}] $y_via2
+    via2_at $x $y_via2
+    set y [track_y $net]
+    rect m3 [expr {$x - $rule(m3_width) / 2.0 - 0.02}] $y [expr {$x + $rule(m3_width) / 2.0 + 0.02}] $y_via2
+    via2_at $x $y
+    return $y_via2
+}
+
+# one transistor: place it, drop its terminals onto the bundle
+proc mos {geometry name x y_diff source_net drain_net gate_net} {
+    set origin_y [expr {$y_diff - [dict get $geometry diff_bottom]}]
+    place [dict get $geometry master] $name $x $origin_y
+    set y_stub [expr {$origin_y + [dict get $geometry diff_bottom] + 0.1}]
+    lassign [dict get $geometry source] a b
+    stub_down [expr {$x + $a}] [expr {$x + $b}] $y_stub $source_net
+    lassign [dict get $geometry drain] a b
+    stub_down [expr {$x + $a}] [expr {$x + $b}] $y_stub $drain_net
+    lassign [dict get $geometry gate] a b
+    return [gate_drop $x [expr {$origin_y + $a}] [expr {$origin_y + $b}] $gate_net]
+}
+
+proc width_of {geometry} {
+    return [expr {[dict get $geometry right] - [dict get $geometry left]}]
+}
+
+# ring top clears the highest gate via stack of the devices inside
+proc row_top {geometries y_diff} {
+    set top 0
+    foreach geometry $geometries {
+        set device_top [expr {$y_diff - [dict get $geometry diff_bottom] + [lindex [dict get $geometry gate] 1] + 1.0}]
+        set top [expr {max($top, $device_top)}]
+    }
+    return $top
+}
+
+# ring tied down from its lower left corner
+proc ring_tie {x_ring y_ring net} {
+    global rule
+    set x [expr {$x_ring + $rule(tap) / 2.0}]
+    set y [expr {$y_ring + $rule(tap) / 2.0}]
+    mcon_at $x $y
+    set pad [expr {$rule(mcon) + 2 * $rule(mcon_m1)}]
+    stub_down [expr {$x - $pad / 2.0}] [expr {$x + $pad / 2.0}] $y $net
+}
+
+proc port_label {net x y layer} {
+    box values [snap_um [expr {$x - 0.1}]] [snap_um [expr {$y - 0.1}]] [snap_um [expr {$x + 0.1}]] [snap_um [expr {$y + 0.1}]]
+    label $net center $layer
+    port make
+}
+
+# devices
+units microns
+snap internal
+cellname create scratch
+
+# the models bin w=5 and w=10 apart, so every leg is drawn as the schematic draws it
+set pmos_unit [mos_geometry sky130::sky130_fd_pr__pfet_01v8_lvt [expr {double($unit_w) / $unit_split}] $unit_l]
+set pmos_trim [mos_geometry sky130::sky130_fd_pr__pfet_01v8_lvt $trim_w $unit_l]
+set pmos_switch [mos_geometry sky130::sky130_fd_pr__pfet_01v8 $switch_w $switch_l]
+set nmos_switch [mos_geometry sky130::sky130_fd_pr__nfet_01v8 $switch_w $switch_l]
+set nmos_diode [mos_geometry sky130::sky130_fd_pr__nfet_01v8 $mn_w $mn_l]
+set pmos_diode [mos_geometry sky130::sky130_fd_pr__pfet_01v8 $mp_w $mp_l]
+
+set segment_device sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $segment_w]]
+set dummy_segments 1
+set segment_count [expr {$rn_segments + $rp_segments + $rg_segments + 2 * $dummy_segments}]
+set divider_master [make_device $segment_device w $segment_w l $segment_l nx $segment_count guard 0]
+set mim_master [make_device sky130::sky130_fd_pr__cap_mim_m3_1 w $mim_w l $mim_l nx 1 ny 1]
+
+lassign [cell_bbox $divider_master] div_left div_bottom div_right div_top
+set segment_pitch [expr {($div_right - $div_left - $segment_w) / ($segment_count - 1)}]
+lassign [probe $divider_master m1 $div_left [expr {$div_top - 1.0}] [expr {$div_left + $segment_pitch - $rule(grid)}] $div_top] \
+    head_left - head_right -
+set head_offset [expr {$head_left - $div_left}]
+set head_width [expr {$head_right - $head_left}]
+
+lassign [cell_bbox $mim_master] mim_left mim_bottom mim_right mim_top
+set mim_pitch [expr {$mim_right - $mim_left + $mim_gap}]
+lassign [probe $mim_master m4 [expr {$mim_right - 1.0}] -0.005 $mim_right 0.005] bottom_tap_left - bottom_tap_right -
+lassign [probe $mim_master m4 -0.005 $mim_bottom 0.005 $mim_top] - plate_bottom - plate_top
+
+load $cell
+
+# bundle nets, top to bottom
+set bits [llength $trim_legs]
+set nets {vdd pb}
+for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} { lappend nets gate$bit }
+lappend nets vn vp
+for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} { lappend nets trim_on$bit trim_off$bit }
+lappend nets vc vss
+set ports {vdd vss pb vn vp vc}
+for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} { lappend ports trim_on$bit trim_off$bit }
+
+set bundle_top 0.0
+set tracks {}
+set index 0
+foreach net $nets {
+    dict set tracks $net [expr {$bundle_top - ($index + 0.5) * $track_pitch}]
+    incr index
+}
+set bundle_bottom [expr {$bundle_top - $index * $track_pitch}]
+
+# top row: nmos group, pmos diode, pmos array with its switches
+set ring_bottom [expr {$bundle_top + $clearance}]
+set y_diff [expr {$ring_bottom + $rule(tap) + $clearance + 0.4}]
+set x 1.0
+
+# nmos group
+set nmos_ring_left $x
+set x [expr {$x + $rule(tap) + $clearance}]
+set nmos_top [row_top [list $nmos_switch $nmos_diode] $y_diff]
+for {set bit 0} {$bit < $bits} {incr bit} {
+    set x [expr {$x + [width_of $nmos_switch] / 2.0}]
+    mos $nmos_switch msn$bit $x $y_diff pb gate$bit trim_on$bit
+    set x [expr {$x + [width_of $nmos_switch] / 2.0 + $device_gap}]
+}
+set x [expr {$x + [width_of $nmos_diode] / 2.0}]
+mos $nmos_diode mn $x $y_diff vss vn vn
+set x [expr {$x + [width_of $nmos_diode] / 2.0 + $clearance}]
+set nmos_ring_right [expr {$x + $rule(tap)}]
+tap_ring p $nmos_ring_left $ring_bottom $nmos_ring_right $nmos_top
+ring_tie $nmos_ring_left $ring_bottom vss
+
+# pmos diode in its own well on vp
+set x [expr {$nmos_ring_right + 1.0 + $rule(tap_nwell)}]
+set mp_ring_left $x
+set x [expr {$x + $rule(tap) + $clearance}]
+set x [expr {$x + [width_of $pmos_diode] / 2.0}]
+mos $pmos_diode mp $x $y_diff vp vss vss
+set x [expr {$x + [width_of $pmos_diode] / 2.0 + $clearance}]
+set mp_ring_right [expr {$x + $rule(tap)}]
+set mp_top [row_top [list $pmos_diode] $y_diff]
+tap_ring n $mp_ring_left $ring_bottom $mp_ring_right $mp_top
+ring_tie $mp_ring_left $ring_bottom vp
+rect nwell [expr {$mp_ring_left - $rule(tap_nwell)}] [expr {$ring_bottom - $rule(tap_nwell)}] \
+    [expr {$mp_ring_right + $rule(tap_nwell)}] [expr {$mp_top + $rule(tap_nwell)}]
+
+# pmos array: mirror legs in common centroid, a dummy at each end
+set x [expr {$mp_ring_right + 2 * $rule(tap_nwell) + $rule(nwell_space)}]
+set array_ring_left $x
+set x [expr {$x + $rule(tap) + $clearance}]
+set groups [dict create nbranch [expr {$unit_split * $nbranch_units}] base [expr {$unit_split * $base_units}]]
+for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+    dict set groups trim$bit [lindex $trim_legs $bit]
+}
+set order [concat dummy [centroid_order $groups] dummy]
+set unit_pitch [expr {max([width_of $pmos_unit], [width_of $pmos_trim])}]
+set leg 0
+foreach group $order {
+    set x [expr {$x + $unit_pitch / 2.0}]
+    switch -glob $group {
+        dummy   { mos $pmos_unit dummy$leg $x $y_diff vdd vdd vdd }
+        nbranch { mos $pmos_unit leg$leg $x $y_diff vdd vn pb }
+        base    { mos $pmos_unit leg$leg $x $y_diff vdd vp pb }
+        trim*   { mos $pmos_trim leg$leg $x $y_diff vdd vp gate[string range $group 4 end] }
+    }
+    set x [expr {$x + $unit_pitch / 2.0}]
+    incr leg
+}
+
+# trim gate switches
+set x [expr {$x + $clearance}]
+for {set bit 0} {$bit < $bits} {incr bit} {
+    set x [expr {$x + [width_of $pmos_switch] / 2.0}]
+    mos $pmos_switch msp$bit $x $y_diff pb gate$bit trim_off$bit
+    set x [expr {$x + [width_of $pmos_switch] / 2.0 + $device_gap}]
+    set x [expr {$x + [width_of $pmos_switch] / 2.0}]
+    mos $pmos_switch msu$bit $x $y_diff vdd gate$bit trim_on$bit
+    set x [expr {$x + [width_of $pmos_switch] / 2.0 + $device_gap}]
+}
+set x [expr {$x + $clearance}]
+set array_ring_right [expr {$x + $rule(tap)}]
+set array_top [row_top [list $pmos_unit $pmos_trim $pmos_switch] $y_diff]
+tap_ring n $array_ring_left $ring_bottom $array_ring_right $array_top
+ring_tie $array_ring_left $ring_bottom vdd
+rect nwell [expr {$array_ring_left - $rule(tap_nwell)}] [expr {$ring_bottom - $rule(tap_nwell)}] \
+    [expr {$array_ring_right + $rule(tap_nwell)}] [expr {$array_top + $rule(tap_nwell)}]
+set top_row_right [expr {$array_ring_right + $rule(tap_nwell)}]
+
+# divider: three chains interdigitated, a dummy segment at each end
+set chain_start [dict create rn vn rp vp rg vc]
+set chain_end [dict create rn vc rp vc rg vss]
+set dummies [lrepeat $dummy_segments dummy]
+set segment_nets [concat $dummies [centroid_order [dict create rn $rn_segments rp $rp_segments rg $rg_segments]] $dummies]
+
+# each head gets a net: the snake enters a chain on top and alternates sides
+set heads {}
+dict for {chain -} $chain_start { dict set seen $chain 0 }
+set total_of [dict create rn $rn_segments rp $rp_segments rg $rg_segments]
+set slot 0
+foreach chain $segment_nets {
+    if {$chain eq "dummy"} {
+        lappend heads [list $slot vss vss]
+        incr slot
+        continue
+    }
+    set k [dict get $seen $chain]
+    set count [dict get $total_of $chain]
+    set entry [expr {$k == 0 ? [dict get $chain_start $chain] : "${chain}_$k"}]
+    set exit [expr {$k == $count - 1 ? [dict get $chain_end $chain] : "${chain}_[expr {$k + 1}]"}]
+    if {$k % 2 == 0} {
+        lappend heads [list $slot $entry $exit]
+    } else {
+        lappend heads [list $slot $exit $entry]
+    }
+    dict incr seen $chain
+    incr slot
+}
+
+# inner nodes of a chain share one track a side, their jumpers never overlap
+proc divider_track {net} {
+    if {[string match r?_* $net]} { return [lindex [split $net _] 0] }
+    return $net
+}
+
+set divider_x [expr {$nmos_ring_left + 2.0}]
+set divider_ring_top [expr {$bundle_bottom - $clearance - 8 * $track_pitch}]
+set divider_top_y [expr {$divider_ring_top - $rule(tap) - $resistor_margin}]
+set divider_origin_y [expr {$divider_top_y - $div_top}]
+set divider_origin_x [expr {$divider_x - $div_left}]
+place $divider_master divider $divider_origin_x $divider_origin_y
+set divider_bottom_y [expr {$divider_origin_y + $div_bottom}]
+set divider_right_x [expr {$divider_origin_x + $div_right}]
+
+set divider_ring_bottom [expr {$divider_bottom_y - $resistor_margin - $rule(tap)}]
+set side_tracks [dict create]
+set index 0
+foreach name {rn rp rg vn vp vc vss} {
+    dict set side_tracks top $name [expr {$divider_ring_top + $clearance + $index * $track_pitch}]
+    dict set side_tracks bottom $name [expr {$divider_ring_bottom - $clearance - $index * $track_pitch}]
+    incr index
+}
+set lowest_track [dict get $side_tracks bottom vss]
+
+set spans [dict create]
+foreach head $heads {
+    lassign $head slot top_net bottom_net
+    set x_left [expr {$divider_x + $slot * $segment_pitch + $head_offset}]
+    set x_right [expr {$x_left + $head_width}]
+    set x_mid [expr {($x_left + $x_right) / 2.0}]
+    foreach side {top bottom} net [list $top_net $bottom_net] {
+        set y [dict get $side_tracks $side [divider_track $net]]
+        set y_head [expr {$side eq "top" ? $divider_top_y - 0.3 : $divider_bottom_y + 0.3}]
+        rect m1 $x_left $y_head $x_right $y
+        via1_at $x_mid $y
+        dict lappend spans "$side $net" $x_mid
+    }
+}
+
+# jumpers and external tracks
+set risers {vss vc vn vp}
+set mim_array_right [expr {$divider_x + $mim_units * $mim_pitch}]
+set riser_x0 [expr {max($top_row_right, $divider_right_x, $mim_array_right + $rule(mim_m3)) + $edge_margin}]
+set index 0
+foreach net $risers {
+    dict set riser_x $net [expr {$riser_x0 + $index * $riser_pitch}]
+    incr index
+}
+set half_track [expr {$track_width / 2.0}]
+dict for {key xs} $spans {
+    lassign $key side net
+    set y [dict get $side_tracks $side [divider_track $net]]
+    set xs [lsort -real $xs]
+    set x_first [lindex $xs 0]
+    set x_last [lindex $xs end]
+    if {[dict exists $riser_x $net]} {
+        set x_last [dict get $riser_x $net]
+        via2_at $x_last $y
+    }
+    rect m2 [expr {$x_first - 0.16}] [expr {$y - $half_track}] [expr {$x_last + 0.2}] [expr {$y + $half_track}]
+}
+
+# divider guard ring
+set divider_ring_left [expr {$divider_x - $resistor_margin - $rule(tap)}]
+set divider_ring_right [expr {$divider_right_x + $resistor_margin + $rule(tap)}]
+tap_ring p $divider_ring_left $divider_ring_bottom $divider_ring_right $divider_ring_top
+set tie_x [expr {$divider_ring_left + $rule(tap) / 2.0}]
+mcon_at $tie_x [expr {$divider_ring_top - $rule(tap) / 2.0}]
+set y_vss [dict get $side_tracks top vss]
+rect m1 [expr {$tie_x - 0.15}] [expr {$divider_ring_top - $rule(tap)}] [expr {$tie_x + 0.15}] $y_vss
+via1_at $tie_x $y_vss
+rect m2 $tie_x [expr {$y_vss - $half_track}] [expr {$divider_x + 1.0}] [expr {$y_vss + $half_track}]
+
+# mim capacitors apart, below the divider
+set mim_row_top [expr {$lowest_track - $half_track - $edge_margin}]
+set mim_origin_y [expr {$mim_row_top - $mim_top}]
+set top_bar [expr {$mim_row_top + $mim_gap}]
+set bottom_bar [expr {$mim_origin_y + $mim_bottom - $mim_gap}]
+set strap [expr {$strap_width / 2.0}]
+for {set unit 0} {$unit < $mim_units} {incr unit} {
+    set origin_x [expr {$divider_x - $mim_left + $unit * $mim_pitch}]
+    place $mim_master mim$unit $origin_x $mim_origin_y
+    rect m4 [expr {$origin_x - $strap}] [expr {$mim_origin_y + $plate_top - $strap}] [expr {$origin_x + $strap}] [expr {$top_bar + $strap}]
+    rect m4 [expr {$origin_x + $bottom_tap_left}] [expr {$bottom_bar - $strap}] [expr {$origin_x + $bottom_tap_right}] [expr {$mim_origin_y}]
+}
+set mim_first [expr {$divider_x - $mim_left}]
+rect m4 [expr {$mim_first - $strap}] [expr {$top_bar - $strap}] [expr {[dict get $riser_x vc] + 0.3}] [expr {$top_bar + $strap}]
+via3_at [dict get $riser_x vc] $top_bar
+rect m4 [expr {$mim_first}] [expr {$bottom_bar - $strap}] [expr {[dict get $riser_x vss] + 0.3}] [expr {$bottom_bar + $strap}]
+via3_at [dict get $riser_x vss] $bottom_bar
+
+# risers to the bundle
+set riser_low [dict create vss $bottom_bar vc $top_bar \
+    vn [dict get $side_tracks bottom vn] vp [dict get $side_tracks bottom vp]]
+foreach net $risers {
+    set x [dict get $riser_x $net]
+    set y_low [dict get $riser_low $net]
+    set y_high [track_y $net]
+    rect m3 [expr {$x - $riser_width / 2.0}] $y_low [expr {$x + $riser_width / 2.0}] $y_high
+    via2_at $x $y_high
+}
+
+# bundle tracks and ports
+set bundle_left [expr {$nmos_ring_left - 1.0}]
+set bundle_right [expr {$riser_x0 + [llength $risers] * $riser_pitch}]
+foreach net $nets {
+    set y [track_y $net]
+    rect m2 $bundle_left [expr {$y - $half_track}] $bundle_right [expr {$y + $half_track}]
+}
+foreach net $ports {
+    port_label $net [expr {$bundle_left + 0.3}] [track_y $net] metal2
+}
+
+# write out
+select top cell
+cellname delete scratch
+file mkdir $out_dir
+cd $out_dir
+writeall force $cell
+gds write $cell.gds
+quit -noprompt
