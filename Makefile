@@ -34,7 +34,7 @@ typical: deps ctrl
 	$(SIGNOFF) sim signoff/algebraicref.toml op --corner tt
 	$(SIGNOFF) sim signoff/algebraicref.toml tc --corner tt --at vdd=1.8
 
-signoff: ctrl
+signoff: ctrl layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -45,7 +45,7 @@ pytest: deps
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: ctrl
+test: ctrl layout
 	@status=0; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pytest || status=1; \

@@ -18,25 +18,25 @@ READ_CODES = (4, 12)
 UNTRIMMED_CODE = 8
 
 # leg counts in pb units
-BASE_UNITS = 4.0
-STEP_UNITS = 0.5
+BASE_UNITS = 10.0
+STEP_UNITS = 1.0
 NMOS_UNITS = 4.0
 
 # divider: unit segment counts of r1 (vn), r2 (vp) and r3 (ground)
-SEGMENTS = (34, 53, 22)
+SEGMENTS = (51, 47, 22)
 SEGMENT_OHM = 100.5e3   # w 0.35 um, l 100 um, heads included, tt at 27 c
 
 CENTRE_K = 273.15 + 32.5
 
 # fixed coefficients, fitted by scripts/fit_tester.py to a trim run at tt;
-# vov_n_typical is a hand estimate of the nmos diode's overdrive
+# vov_n_typical is a hand estimate of the nmos diode's overdrive (vn at tt less its threshold)
 COEFFICIENTS = {
-    "dvtp_dt": -1.6038e-03,
-    "kappa_p": 1.2269,
-    "kappa_n": 1.2269,
-    "vov_n_typical": 0.25,
-    "i_n_typical": 1.5942e-06,
-    "sn_typical": 5.1386e-04,
+    "dvtp_dt": -1.6339e-03,
+    "kappa_p": 1.5850,
+    "kappa_n": 1.5850,
+    "vov_n_typical": 0.50,
+    "i_n_typical": 1.2526e-06,
+    "sn_typical": 8.9291e-04,
 }
 
 

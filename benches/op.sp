@@ -25,7 +25,7 @@ XDUT vdd 0 vref trim3 trim2 trim1 trim0 tsel1 tsel0 tpin algebraicref
 
 .control
 set num_threads=1
-save v(vref) v(xdut.vn) v(xdut.vp) v(xdut.vc) i(vdd) @m.xdut.xbias.xps.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xp1a.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vref) v(xdut.vn) v(xdut.vp) v(xdut.vc) i(vdd) @m.xdut.xbias.xps.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xpb1.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 50n 150u
 meas tran vref avg v(vref) from=140u to=150u
 meas tran vn avg v(xdut.vn) from=140u to=150u
@@ -33,7 +33,7 @@ meas tran vp avg v(xdut.vp) from=140u to=150u
 meas tran vc avg v(xdut.vc) from=140u to=150u
 meas tran idd avg i(vdd) from=140u to=150u
 meas tran istart avg @m.xdut.xbias.xps.msky130_fd_pr__pfet_01v8[id] from=140u to=150u
-meas tran ibranch avg @m.xdut.xbias.xp1a.msky130_fd_pr__pfet_01v8_lvt[id] from=140u to=150u
+meas tran ibranch avg @m.xdut.xbias.xpb1.msky130_fd_pr__pfet_01v8_lvt[id] from=140u to=150u
 let idd_ua = -idd*1e6
 let ibias_ua = 2*abs(ibranch)*1e6
 let startup_pct = 100*abs(istart)/abs(2*ibranch)

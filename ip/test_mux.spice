@@ -13,7 +13,7 @@ XNBC copy sel_bias tpin vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd
 XPBC copy sel_bias_b tpin vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * bias copy leg
-XPCOPY copy copy_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ pb unit
+XPCOPY copy copy_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pb unit
 
 * copy gate switch
 * The copy gate is parked on vdd rather than left floating, so the leg draws nothing when deselected.

@@ -1,52 +1,58 @@
 .subckt ztc_core vdd vss pb vn vp vc trim_on3 trim_on2 trim_on1 trim_on0 trim_off3 trim_off2 trim_off1 trim_off0
 
 * nmos branch
-XMLN1 vn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ four pb units, about 1.6 ua
-XMLN2 vn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMLN3 vn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMLN4 vn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMN vn vn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ w/l 0.1 sets vn near 0.93 v, above its flat point, rising 0.5 mv/k
+XMLN1 vn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ four pb units, about 1.5 ua
+XMLN2 vn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMLN3 vn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMLN4 vn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMN vn vn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ w/l 0.05 puts vn near 1.02 v, well above its flat point, rising 0.8 mv/k
 
 * pmos base leg
-XMLP1 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ code 0 current, ten times the divider draw
-XMLP2 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMLP3 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMLP4 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMP vss vss vp vp sky130_fd_pr__pfet_01v8 w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38   $ own well on vp; vp near 1.28 v at code 8 keeps the legs in saturation at sf_cold
+XMLP1 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ ten units keep the first trim step under 20 ppm/c
+XMLP2 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMLP3 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMLP4 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMLP5 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMLP6 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMLP7 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMLP8 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMLP9 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMLP10 vp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP vss vss vp vp sky130_fd_pr__pfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18   $ own well on vp; wide, so vp stays under 1.40 v at code 15 and sf_cold
 
-* trim legs, half units
-XMT0_1 vp gate0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 0.2 ua step, about 13 ppm/c a code
-XMT1_1 vp gate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT1_2 vp gate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT2_1 vp gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT2_2 vp gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT2_3 vp gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT2_4 vp gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT3_1 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT3_2 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT3_3 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT3_4 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT3_5 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT3_6 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT3_7 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT3_8 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* trim legs, whole units
+XMT0_1 vp gate0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ same device as every leg; 7 to 17 ppm/c a code
+XMT1_1 vp gate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMT1_2 vp gate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMT2_1 vp gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMT2_2 vp gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMT2_3 vp gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMT2_4 vp gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMT3_1 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMT3_2 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMT3_3 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMT3_4 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMT3_5 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMT3_6 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMT3_7 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMT3_8 vp gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * trim gate switches
-XMSN0 gate0 trim_on0 pb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long l keeps hot leakage off pb
-XMSP0 gate0 trim_off0 pb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN0 gate0 trim_on0 pb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ wide, charges eight unit gates within 2 us at ss_cold where the pfet cannot pass pb
+XMSP0 gate0 trim_off0 pb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ standard vth, an lvt pass device leaks 25 na into pb at ff_hot
 XMSU0 gate0 trim_on0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ parks an unused leg at vdd
-XMSN1 gate1 trim_on1 pb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN1 gate1 trim_on1 pb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSP1 gate1 trim_off1 pb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSU1 gate1 trim_on1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSN2 gate2 trim_on2 pb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN2 gate2 trim_on2 pb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSP2 gate2 trim_off2 pb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSU2 gate2 trim_on2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSN3 gate3 trim_on3 pb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN3 gate3 trim_on3 pb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSP3 gate3 trim_off3 pb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSU3 gate3 trim_on3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * divider of 100 kohm unit segments
-XRN_1 vn rn_1 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ 34 units, weight 0.314 on vn
+XRN_1 vn rn_1 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ 51 units, weight 0.227 on vn
 XRN_2 rn_1 rn_2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRN_3 rn_2 rn_3 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRN_4 rn_3 rn_4 vss sky130_fd_pr__res_high_po w=0.35 l=100
@@ -79,8 +85,25 @@ XRN_30 rn_29 rn_30 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRN_31 rn_30 rn_31 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRN_32 rn_31 rn_32 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRN_33 rn_32 rn_33 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRN_34 rn_33 vc vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRP_1 vp rp_1 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ 53 units, weight 0.201 on vp, 0.14 ua drawn
+XRN_34 rn_33 rn_34 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRN_35 rn_34 rn_35 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRN_36 rn_35 rn_36 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRN_37 rn_36 rn_37 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRN_38 rn_37 rn_38 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRN_39 rn_38 rn_39 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRN_40 rn_39 rn_40 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRN_41 rn_40 rn_41 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRN_42 rn_41 rn_42 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRN_43 rn_42 rn_43 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRN_44 rn_43 rn_44 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRN_45 rn_44 rn_45 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRN_46 rn_45 rn_46 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRN_47 rn_46 rn_47 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRN_48 rn_47 rn_48 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRN_49 rn_48 rn_49 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRN_50 rn_49 rn_50 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRN_51 rn_50 vc vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRP_1 vp rp_1 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ 47 units, weight 0.246 on vp, 0.15 ua drawn
 XRP_2 rp_1 rp_2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRP_3 rp_2 rp_3 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRP_4 rp_3 rp_4 vss sky130_fd_pr__res_high_po w=0.35 l=100
@@ -126,13 +149,7 @@ XRP_43 rp_42 rp_43 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRP_44 rp_43 rp_44 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRP_45 rp_44 rp_45 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRP_46 rp_45 rp_46 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRP_47 rp_46 rp_47 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRP_48 rp_47 rp_48 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRP_49 rp_48 rp_49 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRP_50 rp_49 rp_50 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRP_51 rp_50 rp_51 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRP_52 rp_51 rp_52 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRP_53 rp_52 vc vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRP_47 rp_46 vc vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRG_1 vc rg_1 vss sky130_fd_pr__res_high_po w=0.35 l=100   $ 22 units to ground
 XRG_2 rg_1 rg_2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRG_3 rg_2 rg_3 vss sky130_fd_pr__res_high_po w=0.35 l=100
@@ -161,13 +178,4 @@ XCF1 vc vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28   $ 4.8 pf holds vc against the
 XCF2 vc vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCF3 vc vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
-* wire loads
-CW1 pb vss 40f
-CW2 vn vss 15f
-CW3 vp vss 25f
-CW4 vc vss 20f
-CW5 gate0 vss 5f
-CW6 gate1 vss 5f
-CW7 gate2 vss 5f
-CW8 gate3 vss 5f
 .ends ztc_core

@@ -1,19 +1,23 @@
 # sizes, kept equal to ip/ztc_core.spice
 set nbranch_units 4
-set base_units 4
+set base_units 10
 set trim_legs {1 2 4 8}
-set trim_w 5
-set unit_w 10
-set unit_l 2
+set trim_w 20
+set unit_w 20
+set unit_l 8
 set unit_split 1
 set mn_w 0.42
-set mn_l 4
-set mp_w 0.9
+set mn_l 8
+set mp_w 1.8
 set mp_l 1
-set switch_w 0.42
+set switch_w 4
 set switch_l 0.5
-set rn_segments 34
-set rp_segments 53
+set pass_w 0.42
+set pass_l 0.5
+set park_w 0.42
+set park_l 0.5
+set rn_segments 51
+set rp_segments 47
 set rg_segments 22
 set segment_w 0.35
 set segment_l 100
@@ -285,7 +289,8 @@ cellname create scratch
 # the models bin w=5 and w=10 apart, so every leg is drawn as the schematic draws it
 set pmos_unit [mos_geometry sky130::sky130_fd_pr__pfet_01v8_lvt [expr {double($unit_w) / $unit_split}] $unit_l]
 set pmos_trim [mos_geometry sky130::sky130_fd_pr__pfet_01v8_lvt $trim_w $unit_l]
-set pmos_switch [mos_geometry sky130::sky130_fd_pr__pfet_01v8 $switch_w $switch_l]
+set pmos_switch [mos_geometry sky130::sky130_fd_pr__pfet_01v8 $pass_w $pass_l]
+set pmos_park [mos_geometry sky130::sky130_fd_pr__pfet_01v8 $park_w $park_l]
 set nmos_switch [mos_geometry sky130::sky130_fd_pr__nfet_01v8 $switch_w $switch_l]
 set nmos_diode [mos_geometry sky130::sky130_fd_pr__nfet_01v8 $mn_w $mn_l]
 set pmos_diode [mos_geometry sky130::sky130_fd_pr__pfet_01v8 $mp_w $mp_l]
@@ -393,13 +398,13 @@ for {set bit 0} {$bit < $bits} {incr bit} {
     set x [expr {$x + [width_of $pmos_switch] / 2.0}]
     mos $pmos_switch msp$bit $x $y_diff pb gate$bit trim_off$bit
     set x [expr {$x + [width_of $pmos_switch] / 2.0 + $device_gap}]
-    set x [expr {$x + [width_of $pmos_switch] / 2.0}]
-    mos $pmos_switch msu$bit $x $y_diff vdd gate$bit trim_on$bit
-    set x [expr {$x + [width_of $pmos_switch] / 2.0 + $device_gap}]
+    set x [expr {$x + [width_of $pmos_park] / 2.0}]
+    mos $pmos_park msu$bit $x $y_diff vdd gate$bit trim_on$bit
+    set x [expr {$x + [width_of $pmos_park] / 2.0 + $device_gap}]
 }
 set x [expr {$x + $clearance}]
 set array_ring_right [expr {$x + $rule(tap)}]
-set array_top [row_top [list $pmos_unit $pmos_trim $pmos_switch] $y_diff]
+set array_top [row_top [list $pmos_unit $pmos_trim $pmos_switch $pmos_park] $y_diff]
 tap_ring n $array_ring_left $ring_bottom $array_ring_right $array_top
 ring_tie $array_ring_left $ring_bottom vdd
 rect nwell [expr {$array_ring_left - $rule(tap_nwell)}] [expr {$ring_bottom - $rule(tap_nwell)}] \
