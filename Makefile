@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps ctrl typical test signoff pytest pending sweeps clean layout layout-png
+.PHONY: all deps ctrl typical test signoff pytest pending sweeps budget clean layout layout-png
 
 all: test
 
@@ -58,3 +58,8 @@ sweeps:
 
 clean:
 	rm -rf build
+
+# untrimmed spread at ss_cold split by contributor (doc/design_notes.rst), schematic, 30 samples
+budget: ctrl
+	$(SIGNOFF) sim signoff/algebraicref.toml budget --corner ss_cold --schematic --samples 30 --out build/budget
+	$(PYTHON) scripts/mismatch_budget.py build/budget/spec/budget/ss_cold_sample_*

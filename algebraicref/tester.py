@@ -5,9 +5,10 @@ codes 4 and 12, with the bias copy giving the leg currents, fix Vt and beta
 of this part at 27 C. Its slope then follows
     dVP/dT = dVt/dT + 0.5 * Vov * kappa / T,
 where kappa lumps the rise of the bias current and the fall of beta with
-temperature. The NMOS diode follows the same law, with its overdrive scaled
-from the typical corner by the square root of its current. The divider sums
-the two slopes with fixed weights.
+temperature. The NMOS diode's overdrive is set by the bias generator's
+resistor-ratio voltage, not by the threshold or the sheet, so its slope is
+taken at its typical value. The divider sums the two slopes with fixed
+weights.
 """
 
 from dataclasses import dataclass
@@ -28,14 +29,10 @@ SEGMENT_OHM = 100.5e3   # w 0.35 um, l 100 um, heads included, tt at 27 c
 
 CENTRE_K = 273.15 + 32.5
 
-# fixed coefficients, fitted by scripts/fit_tester.py to a trim run at tt;
-# vov_n_typical is a hand estimate of the nmos diode's overdrive (vn at tt less its threshold)
+# fixed coefficients, fitted by scripts/fit_tester.py to a trim run at tt
 COEFFICIENTS = {
     "dvtp_dt": -1.6339e-03,
     "kappa_p": 1.5850,
-    "kappa_n": 1.5850,
-    "vov_n_typical": 0.50,
-    "i_n_typical": 1.2526e-06,
     "sn_typical": 8.9291e-04,
 }
 
@@ -85,12 +82,12 @@ def fit_pmos(readings):
 
 
 def nmos_slope(readings, coefficients=COEFFICIENTS):
+    # scaling this slope by the bias copy's current only carried the copy leg's own mismatch
+    # into the prediction, which tripled the spread of the picked code over mismatch at tt
     i_n = NMOS_UNITS * readings.unit_a - divider_draw(readings.vn, readings.vref, SEGMENTS[0])
     if i_n <= 0:
         raise ValueError("no nmos current")
-    vov = coefficients["vov_n_typical"] * math.sqrt(i_n / coefficients["i_n_typical"])
-    vov_typical = coefficients["vov_n_typical"]
-    return coefficients["sn_typical"] + 0.5 * coefficients["kappa_n"] * (vov - vov_typical) / CENTRE_K
+    return coefficients["sn_typical"]
 
 
 def predicted_slopes_ppm(readings, coefficients=COEFFICIENTS):

@@ -25,13 +25,18 @@ xctrl vdd 0 trim3 trim2 trim1 trim0 tsel1 tsel0 trim_on3 trim_on2 trim_on1 trim_
 xcore vdd 0 pb vn vp vc trim_on3 trim_on2 trim_on1 trim_on0 trim_off3 trim_off2 trim_off1 trim_off0 ztc_core
 * the buffer input is a gate, the mux off: neither loads the core at dc
 
+* replica legs probe the drawn core's legs, whose devices the extraction renames
+XREPP repp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+EREPP repp 0 vp 0 1
+XREPN repn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+EREPN repn 0 vn 0 1
+
 .control
 set num_threads=1
 op
-let sat_base = abs(@m.xcore.xmlp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_trim = abs(@m.xcore.xmt3_1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_n = abs(@m.xcore.xmln1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_p15 = v(vdd) - v(vp) - max(sat_base, sat_trim)
+let sat_p = abs(@m.xrepp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat_n = abs(@m.xrepn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_p15 = v(vdd) - v(vp) - sat_p
 let margin_n = v(vdd) - v(vn) - sat_n
 let vp15 = v(vp)
 echo "vp15 = $&vp15"
@@ -40,7 +45,7 @@ echo "margin_n = $&margin_n"
 alterparam high=0
 reset
 op
-let margin_p8 = v(vdd) - v(vp) - abs(@m.xcore.xmlp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_p8 = v(vdd) - v(vp) - abs(@m.xrepp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let vp8 = v(vp)
 echo "vp8 = $&vp8"
 echo "margin_p8 = $&margin_p8"

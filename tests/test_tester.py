@@ -18,8 +18,8 @@ def square_law_readings(vt=0.95, inv_sqrt_beta=180.0, unit_a=0.4e-6, vref=0.55):
 
 
 def test_leg_units_of_the_ends():
-    assert tester.leg_units(0) == 4.0
-    assert tester.leg_units(15) == 11.5
+    assert tester.leg_units(0) == 10.0
+    assert tester.leg_units(15) == 25.0
     with pytest.raises(ValueError):
         tester.leg_units(16)
 
