@@ -42,6 +42,8 @@ def top_lines(header, netlist, code, tsel=0, force_ohm=1e12):
         f".include {netlist}",
         f".include {TOP}",
         ".param " + " ".join(f"{name}={value}" for name, value in params.items()),
+        "* the default reltol lets a sweep point land 0.14 mV off its neighbours",
+        ".option reltol=1e-5",
         "VDD vdd 0 {vdd}",
     ]
     for pin, param in [("trim3", "b3"), ("trim2", "b2"), ("trim1", "b1"), ("trim0", "b0"),
