@@ -1,152 +1,122 @@
 Design notes
 ============
 
+Figures in this file come from ``signoff run signoff/algebraicref.toml`` of
+commit 85d1898 with the core extracted from its layout (capacitance only) and
+the other blocks as schematics, unless a paragraph names another run. DC
+figures are the same on the schematic, because the extraction adds
+capacitance only.
+
 Operating point
 ---------------
 
-Both diodes are fed from pb mirror units (pfet_01v8_lvt, w = 10 um, l = 2 um),
-so their currents follow the bias generator. The generator's current rises
-only about as T^0.8 over temperature, far less than the T^2 assumed in the
-plan, because res_high_po rises by 0.05 %/K in the kit. Under that law the
-PMOS diode cannot reach its flat point below the 1.6 V supply, so VP falls
-with temperature and the NMOS diode is set above its own flat point, where VN
-rises. The divider weights cancel the two slopes at code 8.
+Both diodes are fed from pb mirror units (pfet_01v8_lvt, w = 20 um,
+l = 8 um), so their currents follow the bias generator. The generator's
+current rises about as T^0.8 over temperature. Under that law the PMOS diode
+cannot reach its flat point below the 1.6 V supply, so VP falls with
+temperature and the NMOS diode is set above its own flat point, where VN
+rises. The divider weights cancel the two slopes at the untrimmed code 8.
 
-The flat points were found on the schematic devices by ``make sweeps`` (``scripts/diode_sweep.py``). Each
-diode is fed by four pb units of the real bias_gen at 1.8 V, its W/L is swept
-from 0.03 to 30 at a fixed L, and the table gives the gate voltage at 27 C
-where the -20 C and 85 C values meet. Where W/L would need W under 0.42 um,
-L is lengthened instead, so the rows at L = 0.5 and 1 um fall on the same
-device.
+The flat points were found on the schematic devices by ``make sweeps``
+(``scripts/diode_sweep.py``). Each diode is fed by four pb units of the real
+bias_gen at 1.8 V, its W/L is swept from 0.03 to 30 at a fixed L, and the
+table gives the gate voltage at 27 C where the -20 C and 85 C values meet.
+Where W/L would need W under 0.42 um, L is lengthened instead, so the rows at
+short L fall on the same device.
 
 =====  ======  ===========================  ===========================
 Card   L (um)  NMOS flat VGS at 27 C (V)    PMOS flat VSG at 27 C (V)
 =====  ======  ===========================  ===========================
-tt     1       0.792                        1.390
-tt     2       0.794                        1.397
-tt     4       0.781                        1.451
-tt     8       0.753                        1.495
-ss     1       0.814                        1.371
-ss     4       0.795                        1.464
-sf     1       0.746                        1.435
-sf     4       0.748                        1.486
-fs     1       0.835                        1.333
-fs     4       0.805                        1.409
+tt     1       0.795                        1.423
+tt     4       0.795                        1.453
+tt     8       0.764                        1.549
+ss     4       0.814                        1.459
+sf     4       0.765                        1.506
+fs     4       0.823                        1.397
 =====  ======  ===========================  ===========================
 
-The chosen point at tt, 1.8 V, 27 C and code 8 is VN = 0.930 V (nfet_01v8
-w = 0.42 um, l = 4 um, 1.6 uA, slope +0.51 mV/K) and VP = 1.276 V
-(pfet_01v8 w = 0.9 um, l = 1 um, 3.2 uA, slope -0.81 mV/K). The divider of
-100 kOhm unit segments (34 from VN, 53 from VP, 22 to ground) gives weights of
-0.314 and 0.201, and draws 0.14 uA from VP, 9% of the code 0 current.
+At tt, 1.8 V, 27 C and code 8, VN is 1.039 V (nfet_01v8 w = 0.42 um,
+l = 8 um, four units, slope +0.89 mV/K) and VP is 1.276 V (pfet_01v8
+w = 1.8 um, l = 1 um, 18 units, slope -0.81 mV/K). The divider of 100 kOhm
+unit segments (51 from VN, 47 from VP, 22 to ground) gives weights of 0.227
+and 0.246 and draws 0.15 uA from VP, 4 % of the code 0 current. The unit
+current is 0.337 uA and the whole reference draws 18.4 uA, of which the
+buffer takes 9.2 uA.
 
 Bias generator
 --------------
 
-The first bias generator was a strong-inversion beta multiplier whose
-current goes as 1/(beta R^2). Both diodes sit in strong inversion, so VREF
-moved about 107 mV per e-fold of current, and the res_high_po sheet alone
-moved the untrimmed VREF to 0.581 V (ss, 1.6 V, -20 C, res low) and 0.506 V
-(ff, 1.6 V, 85 C, res high). The current also rose about 25 %/V with the
-supply, so the line regulation was 5.0 %/V.
+A strong-inversion beta multiplier gives a current that goes as
+1/(beta R^2). Both diodes sit in strong inversion, so VREF moves about
+100 mV per e-fold of their current, and the res_high_po sheet alone moved the
+untrimmed VREF of the first circuit to 0.581 V (ss, 1.6 V, -20 C, res low) and
+0.506 V (ff, 1.6 V, 85 C, res high).
 
-The generator now sets each diode's current as beta V0^2, with V0 a
-resistor-ratio voltage of the multiplier, so that the sheet drops out of
-the overdrive. The multiplier runs its pair in weak inversion (N1 and N2 of
-ratio 8). N1's source sits on a tap of the resistor string, so that the
-tap carries both branch currents and rises to
+The generator therefore sets the diodes' current as beta V0^2, with V0 a
+resistor-ratio voltage of the multiplier, so that the sheet drops out of the
+diodes' overdrive:
 
-    V0 = 2 (R_bottom / R_top) n UT ln 8,
+* The multiplier runs its pair in weak inversion, N2 being eight copies of
+  N1 (nfet_01v8 w = 32 um, l = 4 um). Its resistor is one string, with N2's
+  source at the top and N1's source on a tap. Both branch currents meet in
+  the bottom part, so the tap sits at
 
-about 0.30 V at 27 C, proportional to absolute temperature and free of the
-sheet. The multiplier's gate node is then VGS1 + V0, and a long nfet_01v8
-(NB, w = 1 um, l = 16 um) driven from it carries
+      V0 = 2 (R_bottom / R_top) n UT ln 8,
 
-    I_B = (beta_NB / 2) (VGS1 - Vth + V0)^2,
+  about 0.29 V at 27 C, proportional to absolute temperature and a ratio of
+  the string.
+* The multiplier's gate node ng is then VGS1 + V0. A long nfet_01v8 (NB,
+  w = 1 um, l = 16 um) driven from ng carries
 
-which is mirrored into pb. The corner cards move thresholds only, and the
-threshold of NB tracks that of N1, so I_B depends neither on the sheet nor
-on the threshold corner. A first version that put the resistor under N1
-alone multiplied the mirror's ratio error by R_x/(R - R_x), about 4.7, and
-gave a 36 % sigma of I_B over 16 mismatch samples. The tap shares one
-resistor between both branches, so a ratio error enters V0 at about its own
-size.
+      I_B = (beta_NB / 2) (VGS1 - Vth + V0)^2
 
-Supply rejection comes from three changes. The pair and NB have
-self-cascodes of wide nfet_01v8_lvt devices. The copy of the multiplier
-current into N1 passes a pfet_01v8_lvt cascode whose gate (vcp) sits one
-narrow lvt VSG below the supply, so the copy's VSD follows the diode side's
-VSG at every supply. The pb mirror unit became pfet_01v8_lvt w = 20 um,
-l = 8 um everywhere (core legs, buffer, test mux copy, start-up sense),
-which cuts its change of current between 1.6 V and 1.98 V from 5.3 % to
-1.3 %. The multiplier's current now moves by 0.1 to 0.5 % over the supply
-range.
+  into the pb diode. The kit's corners move thresholds only, and NB's
+  threshold tracks N1's, so I_B depends neither on the sheet nor on the
+  threshold corner.
+* The pair, NB and the P mirror are self-cascoded with wide devices, which
+  holds I_B to within 0.9 to 1.5 % between 1.6 V and 1.98 V.
+* The start-up leg senses a pb copy and kicks ng, as before.
 
-Core resized
-------------
+The sheet now moves VREF by 7.6 mV between the res corners at ss (31 mV
+before), and the untrimmed VREF spans 0.5367 V (ff_hot_low) to 0.5613 V
+(ss_cold_res_low) over the seven corners.
 
-The bias current rises about as T^0.8 again, so the two diodes keep their
-roles. The NMOS diode is nfet_01v8 w = 0.42 um, l = 8 um (VN near 1.02 V,
-+0.82 mV/K) and the PMOS diode pfet_01v8 w = 1.8 um, l = 1 um (VP near
-1.20 V, -0.98 mV/K). The larger NMOS slope raises the PMOS weight to about
-0.23, which both widens the trim's reach and balances the threshold shifts
-of the sf and fs cards. The divider has 40 segments from VN, 48 from VP and
-22 to ground. Every mirror leg is one pb unit, with a base leg of four units
-and trim legs of 1, 2, 4 and 8 units, so all legs are the same device (two
-w = 5 um halves do not conduct as one w = 10 um device in the kit's binned
-models).
+Core
+----
 
-Figures of the proposal, from plain ngspice operating points and .dc
-temperature sweeps of the schematic at code 8:
-
-============  ==========  ===============  ==============  ===============
-Corner        VREF (V)    Slope (ppm/C)    Zero-slope      VREF at 1.98 V
-                          code 8           code            less 1.6 V (mV)
-============  ==========  ===============  ==============  ===============
-tt            0.5524      +1               8               see tc
-ss_cold       0.5587      -21              10              1.7
-ff_hot        0.5479      +23              6.5             n/a
-sf_cold       0.5537      -2               8               1.6
-fs_cold       0.5491      -31              10              1.4
-ss, res low   0.5658      +13              7               1.7
-ff, 1.6 V,    0.5365      -26              10.5            2.4
-85 C, res hi
-============  ==========  ===============  ==============  ===============
-
-The sheet now moves VREF by 7 mV between the res corners at ss (31 mV
-before), and the untrimmed spread over the seven corners is 29 mV (80 mV
-with the first bias and the new core). Open points that the review and the
-benches must settle: the mismatch spread of I_B (3.7 % sigma in 21 samples
-at tt, against 4.9 % before), the trim codes over mismatch, the headroom of
-the PMOS legs at code 15 at sf_cold, start-up from zero at every corner with
-the extra cascode gate vcp, and the line regulation at the hot corners.
+The NMOS branch is four pb units. The PMOS branch is a base leg of ten units
+and trim legs of 1, 2, 4 and 8 units, all the same device, because the kit
+bins w = 5 um and w = 10 um apart and a half unit does not conduct as half a
+unit. The trim legs' gates are switched between pb and VDD by a 4 um nfet and
+a standard-vth pfet, so no switch sits in the current path. The pass nfet is
+wide because at ss_cold the pfet cannot pass pb near 0.94 V and the legs of
+bit 3 hang 1280 um^2 of gate on their switch. VC is filtered by 4.8 pF of MIM
+for the buffer's phase margin.
 
 Trim
 ----
 
-The PMOS branch is a base leg of four units and binary legs of 1, 2, 4 and 8
-half units. The predicted slope follows the square root of the PMOS current,
-so the steps shrink from code 0 to code 15. The trim bench sweeps all 16
-codes at each corner's supply. The figures below are from the same run as the
-README's table (schematic, commit fab4cd4), with slopes in ppm/C of VREF from
-a straight-line fit over -20 to 85 C.
+The predicted slope follows the square root of the PMOS current, so the steps
+shrink from code 0 to code 15, and the base leg of ten units keeps the first
+step under 20 ppm/C. The ``trim`` bench sweeps all 16 codes at each corner's
+supply, with slopes in ppm/C of VREF from a straight-line fit over -20 to
+85 C. The leg margin is VSD less VDSsat of the PMOS legs at code 15 at the
+corner's own supply and temperature, the least over ten mismatch samples
+(``headroom`` bench, read on replica legs because the extraction renames the
+core's devices).
 
-=======  ======  ======  ======  =========  ======  ===============  =========  =====  ==========
-Corner   VN (V)  VP (V)  VREF    Untrimmed  Code 0  Code 15          Largest    Leg    Procedure
-                         (V)     slope                               step       margin code / best
-=======  ======  ======  ======  =========  ======  ===============  =========  =====  ==========
-tt       0.9303  1.2759  0.5486  -2.4       -93.6   59.7             12.7       0.365  8 / 8
-ss_cold  0.9125  1.3067  0.5493  -36.7      -126.2  25.0             12.3       0.165  11 / 12
-ff_hot   0.9701  1.2488  0.5555  68.5       -24.5   132.6            12.9       0.532  4 / 2
-sf_cold  0.8490  1.3509  0.5382  -11.5      -108.6  56.1             13.3       0.121  8 / 9
-fs_cold  0.9453  1.2558  0.5493  13.6       -80.9   75.7             13.4       0.201  8 / 7
-=======  ======  ======  ======  =========  ======  ===============  =========  =====  ==========
-
-The leg margin is VSD less VDSsat of the PMOS legs at code 15 at the corner's
-own supply and temperature (``headroom`` bench). At ff_hot the untrimmed
-slope lies 68.5 ppm/C above zero and code 0 still leaves -24.5 ppm/C, so the
-range covers every corner, but the untrimmed spread over mismatch has not
-been measured yet and the range holds little spare at ff_hot.
+=================  ======  ======  =========  ======  =======  =======  ======
+Corner             VN (V)  VP (V)  Untrimmed  Code 0  Code 15  Largest  Leg
+                                   slope                       step     margin
+=================  ======  ======  =========  ======  =======  =======  ======
+tt                 1.0394  1.2756  6.2        -95.0   72.5     15.1     0.372
+ss_cold            1.0170  1.3099  -17.5      -116.5  47.3     14.8     0.167
+ff_hot             1.0787  1.2333  28.9       -73.6   96.2     15.3     0.557
+sf_cold            0.9636  1.3624  4.2        -97.8   71.5     15.2     0.111
+fs_cold            1.0283  1.2582  -8.1       -110.3  57.9     15.3     0.206
+ss_cold_res_low    1.0359  1.3233  14.0       -85.1   79.0     14.8     0.150
+ff_hot_low         1.0476  1.2129  -13.4      -116.5  53.9     15.4     0.205
+=================  ======  ======  =========  ======  =======  =======  ======
 
 Tester procedure
 ----------------
@@ -154,20 +124,121 @@ Tester procedure
 The tester powers the part at 1.8 V and 27 C. It reads the bias copy through
 TPIN held at 0.9 V, VN through TPIN and VREF at code 8, and VP through TPIN at
 codes 4 and 12. ``algebraicref/tester.py`` fits VP = Vt + sqrt(I/beta) to the
-two VP readings, scales the NMOS overdrive by the square root of its current,
-and predicts the output slope at 32.5 C for every code. It returns the code
-whose predicted slope is nearest zero. Its fixed coefficients were fitted by
+two VP readings and predicts the output slope at 32.5 C for every code. The
+NMOS overdrive follows the bias generator's resistor ratio, so the NMOS slope
+is taken at its typical value. The procedure returns the code whose predicted
+slope is nearest zero. Its fixed coefficients were fitted by
 ``scripts/fit_tester.py`` to a trim run at tt, where the PMOS slope fit leaves
-7.8 uV/K at most. The excess box TC of the procedure's code over the best
-code was at most 13.7 ppm/C (ff_hot) in the run above.
+0.4 uV/K at most.
+
+Per corner, from the same run (TC is the box figure after the trim at the
+worst of 1.6, 1.8 and 1.98 V, codes over mismatch are those the procedure
+picked for ten samples):
+
+=================  =========  =========  ==========  ===============
+Corner             Procedure  Best code  TC after    Codes over
+                   code                  trim        mismatch
+=================  =========  =========  ==========  ===============
+tt                 7          8          12.4        7 to 9
+ss_cold            9          10         11.9        8 to 10
+ff_hot             6          5          7.7         5 to 7
+sf_cold            7          8          8.8         6 to 8
+fs_cold            8          9          12.4        7 to 9
+ss_cold_res_low    7          7          13.2        6 to 8
+ff_hot_low         8          9          15.2        7 to 9
+=================  =========  =========  ==========  ===============
+
+Untrimmed spread and mismatch budget
+------------------------------------
+
+The untrimmed VREF and its 3-sigma over 30 samples:
+
+=================  ========  ===================  ===========  ======
+Corner             VREF (V)  3-sigma (V)          Line reg.    PSRR
+                                                  (%/V)        (dB)
+=================  ========  ===================  ===========  ======
+tt                 0.5503    0.5412 to 0.5592     1.05         39.5
+ss_cold            0.5537    0.5439 to 0.5631     1.12         37.8
+ff_hot             0.5488    0.5400 to 0.5573     0.99         39.1
+sf_cold            0.5545    0.5448 to 0.5639     1.11         38.6
+fs_cold            0.5435    0.5347 to 0.5519     1.00         39.2
+ss_cold_res_low    0.5613    0.5519 to 0.5703     1.17         38.2
+ff_hot_low         0.5367    0.5275 to 0.5457     0.95         39.1
+=================  ========  ===================  ===========  ======
+
+The stretch row of the untrimmed 3-sigma at every corner misses at
+ff_hot_low by 0.7 mV. The budget below splits the sigma at ss_cold by
+contributor (``make budget``: schematic, 30 samples, ``benches/budget.sp``
+and ``scripts/mismatch_budget.py``). The diodes' voltages are regressed on
+the logarithm of their own currents, and each current is split into the bias
+current and the mirror's ratio to it.
+
+=================  ==========
+Contributor        Sigma (mV)
+=================  ==========
+Bias current       2.70
+Mirror units       0.99
+Diodes             1.35
+Divider            0.27
+Buffer offset      1.32
+Root sum           3.45
+VREF               3.86
+=================  ==========
+
+The bias current's sigma is 3.4 %. Its largest shares are the P mirror of the
+multiplier, whose ratio error reaches V0 at about its own size, and NB
+against N1.
+
+Line regulation
+---------------
+
+VREF moves 0.95 to 1.17 %/V between 1.6 V and 1.98 V at 27 C, against the
+project's 1 %/V. The bias current changes by about 0.9 % over that range and
+the l = 8 um legs, whose VSD follows the supply, by about 1.2 % more. At a
+sensitivity near 100 mV per e-fold that is about 2 mV. A supply-tracking
+cascode on the multiplier's copy halved the bias part but made every point of
+a .dc temperature sweep fall back to gmin stepping (``doc/failures.rst``).
+The remaining leg part needs cascoded legs whose gates follow the supply,
+which the PMOS legs' 0.11 V of margin at sf_cold and code 15 does not leave
+room for. The row stays open with its three attempts.
+
+Crossings
+---------
+
+``signoff/algebraicref.toml`` judges every row at ss_cold_res_low (ss, 1.6 V,
+-20 C, res and cap low) and ff_hot_low (ff, 1.6 V, 85 C, res and cap high) as
+well as at the five corners. Outside CI, the shortest bench of each block
+(op, bias, buffer, stability, headroom, testpin and linereg) was run once at
+five further crossings with a scratch configuration that includes the
+project's: ff at 1.6 V and 85 C with res and cap low, sf and ss at 1.6 V and
+85 C, fs at 1.98 V and -20 C, and sf at 1.6 V and -20 C with res and cap high.
+VREF stayed within 0.5454 to 0.5568 V, the phase margin at 67 degrees or more,
+the PMOS leg margin at 0.131 V or more, the bias stack margin at 0.38 V or
+more and the test pin error at 0.013 mV or less. The line regulation ran from
+0.99 to 1.14 %/V there.
 
 Buffer
 ------
 
-The buffer's phase margin is 63 to 68 degrees over the corners with a unity
-gain frequency of 0.45 to 0.97 MHz and 34 to 42 dB of loop gain at 10 kHz.
-A 4.8 pF MIM capacitor on VC is needed for that margin (see the design review,
-case S2).
+The buffer's phase margin is 64 to 81 degrees over the corners and crossings
+with a unity gain frequency of 0.45 to 0.69 MHz and 34 to 39 dB of loop gain
+at 10 kHz. Its second stage has 18 pb units and four nfet units, which keeps
+the mirror's current density in the second stage.
+
+Layout
+------
+
+``layout/ztc_core.tcl`` draws the core in Magic from the kit's generators
+(``make layout``, under 2 s). The NMOS branch, base and trim legs form one
+common-centroid row of units with a dummy at each end in an n-well ring on
+VDD, the two diodes sit beside it in their own rings, the divider's 120
+segments are interleaved with a dummy at each end in a p+ ring, and the three
+MIM units lie apart below it. The core is 62,129 um^2 and carries 2.28 pF of
+wiring capacitance. ``signoff run signoff/core.toml`` passes DRC, LVS and the
+core's row in about 12 s. The extracted core lowers the worst PSRR from
+39.7 dB to 37.8 dB (ss_cold) and leaves the TC after trim at 15.2 ppm/C.
+
+.. image:: ztc_core_layout.png
 
 Bench run times
 ---------------
@@ -178,17 +249,19 @@ from its deck to the last write of its log (``scripts/run_summary.py``):
 =========  ====  ===============
 Bench      Runs  Longest run (s)
 =========  ====  ===============
-op         35    5.0
-startup    50    6.4
-tc         15    8.1
-trim       5     68.0
-testpin    5     6.0
-psrr       5     0.8
-stability  5     0.9
-noise      5     0.9
-headroom   5     0.7
-bias       5     1.2
-buffer     5     0.9
+op         217   7.0
+startup    70    10.4
+tc         21    11.4
+trim       7     127.5
+code       70    3.3
+headroom   70    1.3
+testpin    7     11.5
+linereg    7     1.5
+psrr       7     1.2
+stability  7     1.2
+noise      7     1.2
+bias       7     1.9
+buffer     7     1.4
 =========  ====  ===============
 
-The whole run took 2 minutes 17 seconds on 8 cores, the faults 2.5 seconds.
+The whole run took 6 minutes 18 seconds on 8 cores, the faults 6 seconds.

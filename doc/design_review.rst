@@ -99,3 +99,144 @@ are those of ``signoff/algebraicref.toml``.
      - 4.8 pF MIM on VC. Its 5 us time constant adds about 17 us to the
        start-up, which stays under 40 us.
      - ``stability`` and ``startup`` at every corner
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was measured on the schematic at the five corners and
+at two crossing corners (ss_cold_res_low: ss, 1.6 V, -20 C, res and cap low;
+ff_hot_low: ff, 1.6 V, 85 C, res and cap high). Cases M1 to M6 are those
+measurements, T1 to T8 the review of the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1, T1
+     - VREF moved about 107 mV per e-fold of bias current, and the current
+       went as 1/R^2, so the untrimmed VREF was 0.5806 V at ss_cold_res_low
+       and 0.5062 V at ff_hot_low.
+     - serious
+     - Each diode's current is beta V0^2, with V0 a resistor-ratio voltage
+       of a weak-inversion multiplier (design notes, bias generator).
+     - row ``vref_corners`` with the two crossings as corners of
+       ``signoff/algebraicref.toml``
+   * - M2, T2
+     - The trim ran out at the crossings (code 0 left +108 ppm/C at
+       ss_cold_res_low), and 3-sigma of the picked codes passed code 15 at
+       ss_cold.
+     - serious
+     - Bias made sheet-free, trim legs of one unit on a ten-unit base leg,
+       divider re-centred, NMOS slope of the procedure held at its typical
+       value.
+     - rows ``trim_code_range`` (codes 1 to 14 over ten samples at every
+       corner), ``temperature_coefficient``, ``trim_prediction``
+   * - M3, T3
+     - Line regulation 5.0 %/V at tt, with the PSRR at 10 kHz no better.
+     - serious
+     - Self-cascoded multiplier, l = 8 um mirror units. Measured 0.96 to
+       1.17 %/V, short of the 1 %/V row after three attempts
+       (``doc/failures.rst``).
+     - row ``line_regulation`` (open), row ``psrr``
+   * - M4
+     - The untrimmed 3-sigma left 0.528 to 0.572 V at sf_cold and at
+       several 1.6 V, 85 C crossings.
+     - minor
+     - Bias mismatch cut by area (4.9 % to 3.4 % sigma), budget by
+       contributor in the design notes.
+     - stretch row ``untrimmed_spread_every_corner``
+   * - M5
+     - VREF less VC stepped by 0.14 mV at one point of the fs_cold, 1.6 V
+       temperature sweep.
+     - minor
+     - The default solver tolerance. Command-bench decks solve to
+       reltol 1e-5.
+     - ``tc`` sweep at fs_cold, 1.6 V (step gone, run of the first circuit
+       with reltol 1e-5 smooth as well)
+   * - M6
+     - An ngspice output file was committed, and the stability deck repeats
+       the top level's wiring.
+     - minor
+     - File removed and ignored. A test compares the deck's instances with
+       the top level's, less the broken feedback pin.
+     - ``tests/test_stability_deck.py``
+   * - T4
+     - A wider trim and a stronger bias take the PMOS legs' headroom at
+       code 15.
+     - serious
+     - PMOS diode widened to w = 1.8 um. Headroom read from replica legs,
+       because the drawn core's devices are renamed.
+     - row ``core_leg_headroom`` at every corner and crossing, ten samples
+   * - T5
+     - Nominal mirror ratios miss the 1 % that 0.2 % of VREF needs.
+     - serious
+     - Left to the model, which measures the diode currents in place.
+     - row ``model_agreement`` (open, the model is not built yet)
+   * - T6
+     - Start-up margin at the high-res corners with the core extracted.
+     - minor
+     - Trim gate switches widened (see U4).
+     - row ``startup`` and ``startup_final_value`` at every corner and
+       crossing, extracted core
+   * - T7
+     - Swapping the 1 and 2 unit legs leaves the untrimmed and read codes
+       unchanged.
+     - minor
+     - The model fault swaps the legs of bits 2 and 3.
+     - comes with the model (open)
+   * - T8
+     - The combinational logic gives STA no path to time.
+     - minor
+     - The flow's SDC sets a virtual clock.
+     - comes with the flow (open)
+
+Review of the bias change
+-------------------------
+
+The change was written into the design notes and reviewed against the
+specification and the plan alone, with simulations of the proposed netlists
+(base leg of four units at the time).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Buffer phase margin 49.7 degrees at ss_cold_res_low and 52.9 degrees
+       at ff_hot with the longer pb units.
+     - serious
+     - Output stage of 18 source units and four nfet units.
+     - row ``buffer_phase_margin`` at every corner and crossing
+   * - U2
+     - Untrimmed 3-sigma at ss_cold_res_low 0.5782 V, and only 0.6 mV inside
+       the limit at ss_cold.
+     - serious
+     - Slow-corner level lowered by the divider refit, bias mirror enlarged.
+     - row ``untrimmed_spread`` (ss_cold), stretch row
+       ``untrimmed_spread_every_corner``
+   * - U3
+     - Trim steps of 22 to 26 ppm/C between codes 0 and 1.
+     - minor
+     - Base leg of ten units.
+     - ``trim`` bench prints the largest step at every corner
+   * - U4
+     - Start-up 46 to 47 us at ss_cold, 2.7 us inside the limit.
+     - minor
+     - The slow part was the charging of the trim legs' gates; the pass
+       nfets are 4 um wide.
+     - rows ``startup`` and ``startup_final_value``
+   * - U5
+     - Many devices had no junction areas in the proposal.
+     - minor
+     - Every device carries ad, as, pd and ps.
+     - reading of ``ip/``

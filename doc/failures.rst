@@ -48,3 +48,88 @@ Divider draw taken at twice its size in the procedure
     divider's draw from VN and VP at half its size. Its coefficients had been
     fitted with the same error, so the codes picked were unchanged. The
     constant now matches the segment, and the coefficients were fitted again.
+
+Bias current set by the sheet
+    The strong-inversion beta multiplier's current goes as 1/R^2, and both
+    diodes sit in strong inversion, so the res corners moved the untrimmed
+    VREF to 0.581 V (ss, 1.6 V, -20 C, res low) and 0.506 V (ff, 1.6 V,
+    85 C, res high). A weak-inversion multiplier alone (current as 1/R)
+    still left 73 mV between those two crossings after the divider was
+    refitted. The diodes' current is now beta V0^2 with V0 a resistor-ratio
+    voltage of the multiplier, which leaves 24.6 mV between them.
+
+Mismatch gain of the first beta V0^2 generator
+    The first converter put a resistor under N1 alone, so the multiplier's
+    current depended on the difference of the two resistors and the P
+    mirror's ratio error was multiplied by R_x/(R - R_x), about 4.7. Over 16
+    samples at tt the output current had a 36 % sigma. The resistor is now
+    one string with N1 on its tap, so both branch currents share the bottom
+    part and a ratio error reaches V0 at about its own size (4.0 % sigma of
+    the output current at ss_cold, then 3.4 % after the mirror was enlarged
+    to w = 25 um, l = 20 um).
+
+Supply-tracking cascode that would not converge
+    A pfet_01v8_lvt cascode on the copy into N1, with its gate one narrow
+    lvt VSG under the supply, halved the bias current's change between 1.6 V
+    and 1.98 V (0.46 % against 0.92 % at tt). With ngspice's HSPICE
+    compatibility mode, which signoff sets, every point of a .dc temperature
+    sweep then fell back to gmin stepping, and the 16-code trim bench took
+    8 minutes 46 seconds at one corner instead of 82 seconds. The cascode was
+    dropped, see the line regulation entry.
+
+Slow trim gates at ss_cold
+    With the pb units lengthened to w = 20 um, l = 8 um, the eight legs of
+    bit 3 hang 1280 um^2 of gate on gate3. At ss_cold the standard-vth pass
+    pfet cannot pass pb (0.94 V) and the 0.42 um nfet had only 0.66 V of
+    gate drive, so VP crept up for 70 us after start-up and two of ten
+    samples never settled within the 100 us record. The pass nfets are now
+    4 um wide and the start-up settles in 33 to 37 us.
+
+Leaky lvt pass switches
+    A first fix of the slow trim gates used pfet_01v8_lvt pass devices. Off
+    at ff_hot, each leaked 25 nA from a parked gate into pb, about 9 % of the
+    pb diode's current, and the untrimmed VREF fell by 11 mV. The pass pfets
+    are standard-vth again and the nfets carry the charge.
+
+Half units in the layout
+    The first layout drew each w = 10 um pb unit as two w = 5 um halves,
+    which LVS merges. The kit bins w = 5 um and w = 10 um apart, so the
+    extracted core's VC at tt rose from 0.5488 V to 0.5746 V. Every leg is
+    now one device of the unit's width in both the schematic and the layout.
+
+Buffer phase margin with the longer units
+    With the buffer's tail and output source made of the w = 20 um,
+    l = 8 um units, the phase margin fell to 51.0 degrees at ss_cold_res_low
+    and 54.7 degrees at ff_hot. The output stage now has 18 source units
+    and four nfet units, which gives 64.4 degrees at the worst corner.
+
+Tester procedure noise over mismatch
+    The procedure scaled the NMOS slope by the square root of the bias
+    copy's current. The copy leg's own mismatch then moved the predicted
+    slope with a 17 ppm/C sigma over ten samples at tt, against a 4.9 ppm/C
+    spread of the real slope, and the picked code ranged from 5 to 11 while
+    the best code stayed at 7 or 8. With the new bias the NMOS overdrive
+    follows a resistor ratio, so the procedure now keeps the NMOS slope at
+    its typical value (codes 7 to 9 on the same samples).
+
+Buffer offset step in the temperature sweep
+    In the first circuit's tc sweep at fs_cold and 1.6 V, VREF less VC
+    stepped from -0.16 mV to -0.30 mV at -12.5 C and back at -10 C. The
+    same sweep with reltol 1e-5 is smooth (-0.1663 mV at -12.5 C), so the
+    step was the solver's default tolerance on VREF and no device. The
+    command benches' decks now solve to reltol 1e-5, at no measurable cost.
+
+Line regulation over 1 %/V (three attempts)
+    The first circuit's VREF moved 5.0 %/V between 1.6 V and 1.98 V at tt.
+    First attempt: the multiplier's pair and the P mirror were
+    self-cascoded and the pb units lengthened to l = 8 um, which gave 0.95 to
+    1.17 %/V over the seven corners. Second attempt: a supply-tracking
+    pfet_01v8_lvt cascode on the copy into N1 halved the bias current's part,
+    but was dropped because of the gmin stepping above. Third attempt: the
+    same cascode with its gate taken from an lvt follower of the mirror's
+    gate, which matched the two mirror halves' VSD at every supply, gave the
+    same convergence failure (26 of 43 sweep points). The row stays open at
+    1.17 %/V (ss_cold_res_low). The rest is the legs' own output conductance
+    (about 1.2 % over the supply range at l = 8 um), which only a cascode
+    whose gate follows the supply can remove, and the PMOS legs have 0.11 V
+    of margin at sf_cold and code 15.

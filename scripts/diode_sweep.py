@@ -24,7 +24,7 @@ CARDS = ("tt", "ss", "sf", "fs")
 LENGTHS = (0.5, 1, 2, 4, 8)
 # width over length, swept on a log grid
 RATIOS = np.round(np.logspace(np.log10(0.03), np.log10(30), 25), 4)
-UNIT = "sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58"
+UNIT = "sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58"
 
 
 def deck(card, length, folder):
