@@ -30,7 +30,7 @@ doc/ztc_core_layout.png: build/layout/ztc_core.gds scripts/layout_png.py
 layout-png: doc/ztc_core_layout.png
 
 # the whole reference at the typical corner: vref, supply current, tc after the trim
-typical: deps ctrl
+typical: deps ctrl layout
 	$(SIGNOFF) sim signoff/algebraicref.toml op --corner tt
 	$(SIGNOFF) sim signoff/algebraicref.toml tc --corner tt --at vdd=1.8
 

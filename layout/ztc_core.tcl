@@ -143,8 +143,8 @@ proc make_device {generator args} {
     return $made
 }
 
-proc place {master name x y} {
-    set placed [getcell $master child 0 0 parent [snap_um $x] [snap_um $y]]
+proc place {master name x y {orientation 0}} {
+    set placed [getcell $master child 0 0 parent [snap_um $x] [snap_um $y] $orientation]
     select cell $placed
     identify $name
     select clear
@@ -223,12 +223,14 @@ proc stub_down {x_left x_right y_from net} {
     via1_at $x $y
 }
 
-proc gate_drop {x y_pad_bottom y_pad_top net} {
+# the stack leaves the pad on its far side from the diffusion
+proc gate_drop {x y_pad_inner y_pad_outer net} {
     global rule via_step
     set pad [expr {$rule(via1) + 2 * $rule(via1_metal)}]
-    set y_via1 [expr {$y_pad_top + $pad / 2.0}]
-    set y_via2 [expr {$y_via1 + $via_step}]
-    rect m1 [expr {$x - $pad / 2.0}] $y_pad_bottom [expr {$x + $pad / 2.0}] $y_via1
+    set direction [expr {$y_pad_outer > $y_pad_inner ? 1 : -1}]
+    set y_via1 [expr {$y_pad_outer + $direction * $pad / 2.0}]
+    set y_via2 [expr {$y_via1 + $direction * $via_step}]
+    rect m1 [expr {$x - $pad / 2.0}] $y_pad_inner [expr {$x + $pad / 2.0}] $y_via1
     via1_at $x $y_via1
     rect m2 [expr {$x - $pad / 2.0}] $y_via1 [expr {$x + $pad / 2.0}] $y_via2
     via2_at $x $y_via2
@@ -239,16 +241,37 @@ proc gate_drop {x y_pad_bottom y_pad_top net} {
 }
 
 # one transistor: place it, drop its terminals onto the bundle
-proc mos {geometry name x y_diff source_net drain_net gate_net} {
-    set origin_y [expr {$y_diff - [dict get $geometry diff_bottom]}]
-    place [dict get $geometry master] $name $x $origin_y
-    set y_stub [expr {$origin_y + [dict get $geometry diff_bottom] + 0.1}]
+# a mirrored device hangs below the bundle, y_diff then being its diffusion top
+proc mos {geometry name x y_diff source_net drain_net gate_net {mirrored 0}} {
+    lassign [dict get $geometry gate] a b
+    if {$mirrored} {
+        set origin_y [expr {$y_diff + [dict get $geometry diff_bottom]}]
+        place [dict get $geometry master] $name $x $origin_y v
+        set y_stub [expr {$y_diff - 0.1}]
+        set pad_inner [expr {$origin_y - $a}]
+        set pad_outer [expr {$origin_y - $b}]
+    } else {
+        set origin_y [expr {$y_diff - [dict get $geometry diff_bottom]}]
+        place [dict get $geometry master] $name $x $origin_y
+        set y_stub [expr {$y_diff + 0.1}]
+        set pad_inner [expr {$origin_y + $a}]
+        set pad_outer [expr {$origin_y + $b}]
+    }
     lassign [dict get $geometry source] a b
     stub_down [expr {$x + $a}] [expr {$x + $b}] $y_stub $source_net
     lassign [dict get $geometry drain] a b
     stub_down [expr {$x + $a}] [expr {$x + $b}] $y_stub $drain_net
-    lassign [dict get $geometry gate] a b
-    return [gate_drop $x [expr {$origin_y + $a}] [expr {$origin_y + $b}] $gate_net]
+    return [gate_drop $x $pad_inner $pad_outer $gate_net]
+}
+
+# one array leg, a lower row leg mirrored onto its own tracks
+proc leg {geometry name x row source drain gate} {
+    global y_diff lower_diff
+    if {$row eq "upper"} {
+        mos $geometry $name $x $y_diff $source $drain $gate
+    } else {
+        mos $geometry $name $x $lower_diff lower_$source lower_$drain lower_$gate 1
+    }
 }
 
 proc width_of {geometry} {
@@ -309,26 +332,28 @@ set head_offset [expr {$head_left - $div_left}]
 set head_width [expr {$head_right - $head_left}]
 
 lassign [cell_bbox $mim_master] mim_left mim_bottom mim_right mim_top
-set mim_pitch [expr {$mim_right - $mim_left + $mim_gap}]
-lassign [probe $mim_master m4 [expr {$mim_right - 1.0}] -0.005 $mim_right 0.005] bottom_tap_left - bottom_tap_right -
-lassign [probe $mim_master m4 -0.005 $mim_bottom 0.005 $mim_top] - plate_bottom - plate_top
+set mim_pitch [expr {$mim_top - $mim_bottom + $mim_gap}]
+lassign [probe $mim_master m4 [expr {$mim_right - 1.0}] -0.005 $mim_right 0.005] bottom_tap_left - - -
 
 load $cell
 
-# bundle nets, top to bottom
+# bundle nets, top to bottom, then copies for the lower leg row
 set bits [llength $trim_legs]
-set nets {vdd pb}
-for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} { lappend nets gate$bit }
-lappend nets vn vp
+set leg_nets {vdd pb}
+for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} { lappend leg_nets gate$bit }
+lappend leg_nets vn vp
+set nets $leg_nets
 for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} { lappend nets trim_on$bit trim_off$bit }
 lappend nets vc vss
+set track_nets $nets
+foreach net [lreverse $leg_nets] { lappend track_nets lower_$net }
 set ports {vdd vss pb vn vp vc}
 for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} { lappend ports trim_on$bit trim_off$bit }
 
 set bundle_top 0.0
 set tracks {}
 set index 0
-foreach net $nets {
+foreach net $track_nets {
     dict set tracks $net [expr {$bundle_top - ($index + 0.5) * $track_pitch}]
     incr index
 }
@@ -369,7 +394,8 @@ ring_tie $mp_ring_left $ring_bottom vp
 rect nwell [expr {$mp_ring_left - $rule(tap_nwell)}] [expr {$ring_bottom - $rule(tap_nwell)}] \
     [expr {$mp_ring_right + $rule(tap_nwell)}] [expr {$mp_top + $rule(tap_nwell)}]
 
-# pmos array: mirror legs in common centroid, a dummy at each end
+# pmos array: two rows of legs, each mirrored about one centre, a dummy at each end
+# every row keeps an even share of a group, and an odd half gives a pair to the lower row
 set x [expr {$mp_ring_right + 2 * $rule(tap_nwell) + $rule(nwell_space)}]
 set array_ring_left $x
 set x [expr {$x + $rule(tap) + $clearance}]
@@ -377,20 +403,43 @@ set groups [dict create nbranch [expr {$unit_split * $nbranch_units}] base [expr
 for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
     dict set groups trim$bit [lindex $trim_legs $bit]
 }
-set order [concat dummy [centroid_order $groups] dummy]
-set unit_pitch [expr {max([width_of $pmos_unit], [width_of $pmos_trim])}]
-set leg 0
-foreach group $order {
-    set x [expr {$x + $unit_pitch / 2.0}]
-    switch -glob $group {
-        dummy   { mos $pmos_unit dummy$leg $x $y_diff vdd vdd vdd }
-        nbranch { mos $pmos_unit leg$leg $x $y_diff vdd vn pb }
-        base    { mos $pmos_unit leg$leg $x $y_diff vdd vp pb }
-        trim*   { mos $pmos_trim leg$leg $x $y_diff vdd vp gate[string range $group 4 end] }
-    }
-    set x [expr {$x + $unit_pitch / 2.0}]
-    incr leg
+set row_groups [dict create upper {} lower {}]
+dict for {group count} $groups {
+    set half [expr {$count / 2}]
+    set upper [expr {$half - $half % 2 + $count % 2}]
+    dict set row_groups upper $group $upper
+    dict set row_groups lower $group [expr {$count - $upper}]
 }
+set upper_order [concat dummy [centroid_order [dict get $row_groups upper]] dummy]
+set lower_order [concat dummy [centroid_order [dict get $row_groups lower]] dummy]
+set unit_pitch [expr {max([width_of $pmos_unit], [width_of $pmos_trim])}]
+set legs_centre [expr {$x + [llength $upper_order] * $unit_pitch / 2.0}]
+
+# lower row hangs mirrored under the bundle, its gate stacks reaching as far down as the upper ones reach up
+set lower_ring_top [expr {$bundle_bottom - $clearance}]
+set lower_diff [expr {$lower_ring_top - $rule(tap) - $clearance - 0.4}]
+set lower_ring_bottom [expr {$lower_diff - [row_top [list $pmos_unit $pmos_trim] 0]}]
+
+set leg 0
+set upper_centres {}
+foreach row {upper lower} order [list $upper_order $lower_order] {
+    set x [expr {$legs_centre - [llength $order] * $unit_pitch / 2.0}]
+    dict set row_left $row $x
+    foreach group $order {
+        set x [expr {$x + $unit_pitch / 2.0}]
+        if {$row eq "upper"} { lappend upper_centres $x }
+        switch -glob $group {
+            dummy   { leg $pmos_unit dummy$leg $x $row vdd vdd vdd }
+            nbranch { leg $pmos_unit leg$leg $x $row vdd vn pb }
+            base    { leg $pmos_unit leg$leg $x $row vdd vp pb }
+            trim*   { leg $pmos_trim leg$leg $x $row vdd vp gate[string range $group 4 end] }
+        }
+        set x [expr {$x + $unit_pitch / 2.0}]
+        incr leg
+    }
+    dict set row_right $row $x
+}
+set x [dict get $row_right upper]
 
 # trim gate switches
 set x [expr {$x + $clearance}]
@@ -409,7 +458,27 @@ tap_ring n $array_ring_left $ring_bottom $array_ring_right $array_top
 ring_tie $array_ring_left $ring_bottom vdd
 rect nwell [expr {$array_ring_left - $rule(tap_nwell)}] [expr {$ring_bottom - $rule(tap_nwell)}] \
     [expr {$array_ring_right + $rule(tap_nwell)}] [expr {$array_top + $rule(tap_nwell)}]
-set top_row_right [expr {$array_ring_right + $rule(tap_nwell)}]
+
+# lower leg row ring
+set lower_ring_left [expr {[dict get $row_left lower] - $clearance - $rule(tap)}]
+set lower_ring_right [expr {[dict get $row_right lower] + $clearance + $rule(tap)}]
+tap_ring n $lower_ring_left $lower_ring_bottom $lower_ring_right $lower_ring_top
+ring_tie $lower_ring_left [expr {$lower_ring_top - $rule(tap)}] lower_vdd
+rect nwell [expr {$lower_ring_left - $rule(tap_nwell)}] [expr {$lower_ring_bottom - $rule(tap_nwell)}] \
+    [expr {$lower_ring_right + $rule(tap_nwell)}] [expr {$lower_ring_top + $rule(tap_nwell)}]
+
+# lower tracks joined to the upper ones
+# a quarter pitch off the upper leg centres clears the gate stacks of both rows
+set index 0
+foreach net $leg_nets {
+    set x [expr {[lindex $upper_centres $index] + $unit_pitch / 4.0}]
+    set y_upper [track_y $net]
+    set y_lower [track_y lower_$net]
+    via2_at $x $y_upper
+    via2_at $x $y_lower
+    rect m3 [expr {$x - $riser_width / 2.0}] $y_lower [expr {$x + $riser_width / 2.0}] $y_upper
+    incr index
+}
 
 # divider: three chains interdigitated, a dummy segment at each end
 set chain_start [dict create rn vn rp vp rg vc]
@@ -447,8 +516,26 @@ proc divider_track {net} {
     return $net
 }
 
-set divider_x [expr {$nmos_ring_left + 2.0}]
-set divider_ring_top [expr {$bundle_bottom - $clearance - 8 * $track_pitch}]
+# lower block, left to right: risers, mim column, divider
+# vn and vp rise only to their lower copies, because the nmos gate stacks above reach down to the trim tracks
+set risers {vss vc vn vp}
+set index 0
+foreach net $risers {
+    set landing [expr {[dict exists $tracks lower_$net] ? "lower_$net" : $net}]
+    dict set riser_landing $net $landing
+    dict set riser_x $net [expr {$nmos_ring_left + 0.5 + $index * $riser_pitch}]
+    dict set riser_ends $net [track_y $landing]
+    incr index
+}
+set half_track [expr {$track_width / 2.0}]
+set strap [expr {$strap_width / 2.0}]
+set mim_column_left [expr {[dict get $riser_x [lindex $risers end]] + $riser_width / 2.0 + $rule(mim_m3) + $edge_margin}]
+set mim_column_right [expr {$mim_column_left + $mim_right - $mim_left}]
+set vc_bar_x [expr {$mim_column_left - $mim_gap}]
+set vss_bar_x [expr {$mim_column_right + $mim_gap}]
+set divider_x [expr {$vss_bar_x + $strap + $edge_margin + $resistor_margin + $rule(tap)}]
+
+set divider_ring_top [expr {$lower_ring_bottom - $rule(tap_nwell) - $clearance - 7 * $track_pitch}]
 set divider_top_y [expr {$divider_ring_top - $rule(tap) - $resistor_margin}]
 set divider_origin_y [expr {$divider_top_y - $div_top}]
 set divider_origin_x [expr {$divider_x - $div_left}]
@@ -464,7 +551,6 @@ foreach name {rn rp rg vn vp vc vss} {
     dict set side_tracks bottom $name [expr {$divider_ring_bottom - $clearance - $index * $track_pitch}]
     incr index
 }
-set lowest_track [dict get $side_tracks bottom vss]
 
 set spans [dict create]
 foreach head $heads {
@@ -482,26 +568,16 @@ foreach head $heads {
 }
 
 # jumpers and external tracks
-set risers {vss vc vn vp}
-set mim_array_right [expr {$divider_x + $mim_units * $mim_pitch}]
-set riser_x0 [expr {max($top_row_right, $divider_right_x, $mim_array_right + $rule(mim_m3)) + $edge_margin}]
-set index 0
-foreach net $risers {
-    dict set riser_x $net [expr {$riser_x0 + $index * $riser_pitch}]
-    incr index
-}
-set half_track [expr {$track_width / 2.0}]
 dict for {key xs} $spans {
     lassign $key side net
     set y [dict get $side_tracks $side [divider_track $net]]
-    set xs [lsort -real $xs]
-    set x_first [lindex $xs 0]
-    set x_last [lindex $xs end]
     if {[dict exists $riser_x $net]} {
-        set x_last [dict get $riser_x $net]
-        via2_at $x_last $y
+        lappend xs [dict get $riser_x $net]
+        via2_at [dict get $riser_x $net] $y
+        dict lappend riser_ends $net $y
     }
-    rect m2 [expr {$x_first - 0.16}] [expr {$y - $half_track}] [expr {$x_last + 0.2}] [expr {$y + $half_track}]
+    set xs [lsort -real $xs]
+    rect m2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - $half_track}] [expr {[lindex $xs end] + 0.2}] [expr {$y + $half_track}]
 }
 
 # divider guard ring
@@ -515,39 +591,44 @@ rect m1 [expr {$tie_x - 0.15}] [expr {$divider_ring_top - $rule(tap)}] [expr {$t
 via1_at $tie_x $y_vss
 rect m2 $tie_x [expr {$y_vss - $half_track}] [expr {$divider_x + 1.0}] [expr {$y_vss + $half_track}]
 
-# mim capacitors apart, below the divider
-set mim_row_top [expr {$lowest_track - $half_track - $edge_margin}]
-set mim_origin_y [expr {$mim_row_top - $mim_top}]
-set top_bar [expr {$mim_row_top + $mim_gap}]
-set bottom_bar [expr {$mim_origin_y + $mim_bottom - $mim_gap}]
-set strap [expr {$strap_width / 2.0}]
+# mim capacitors apart, stacked beside the divider
+# top plates strap left to the vc bar, bottom plates right to the vss bar
+set column_height [expr {$mim_units * $mim_pitch - $mim_gap}]
+set column_top [expr {($divider_ring_top + $divider_ring_bottom + $column_height) / 2.0}]
+set top_bar [expr {$column_top + $mim_gap}]
+set bottom_bar [expr {$column_top - $column_height - $mim_gap}]
+set origin_x [expr {$mim_column_left - $mim_left}]
 for {set unit 0} {$unit < $mim_units} {incr unit} {
-    set origin_x [expr {$divider_x - $mim_left + $unit * $mim_pitch}]
-    place $mim_master mim$unit $origin_x $mim_origin_y
-    rect m4 [expr {$origin_x - $strap}] [expr {$mim_origin_y + $plate_top - $strap}] [expr {$origin_x + $strap}] [expr {$top_bar + $strap}]
-    rect m4 [expr {$origin_x + $bottom_tap_left}] [expr {$bottom_bar - $strap}] [expr {$origin_x + $bottom_tap_right}] [expr {$mim_origin_y}]
+    set origin_y [expr {$column_top - $mim_top - $unit * $mim_pitch}]
+    place $mim_master mim$unit $origin_x $origin_y
+    rect m4 [expr {$vc_bar_x - $strap}] [expr {$origin_y - $strap}] $origin_x [expr {$origin_y + $strap}]
+    rect m4 [expr {$origin_x + $bottom_tap_left}] [expr {$origin_y - $strap}] [expr {$vss_bar_x + $strap}] [expr {$origin_y + $strap}]
+    if {$unit == 0} { set first_strap $origin_y }
+    set last_strap $origin_y
 }
-set mim_first [expr {$divider_x - $mim_left}]
-rect m4 [expr {$mim_first - $strap}] [expr {$top_bar - $strap}] [expr {[dict get $riser_x vc] + 0.3}] [expr {$top_bar + $strap}]
-via3_at [dict get $riser_x vc] $top_bar
-rect m4 [expr {$mim_first}] [expr {$bottom_bar - $strap}] [expr {[dict get $riser_x vss] + 0.3}] [expr {$bottom_bar + $strap}]
-via3_at [dict get $riser_x vss] $bottom_bar
+set vc_x [dict get $riser_x vc]
+set vss_x [dict get $riser_x vss]
+rect m4 [expr {$vc_bar_x - $strap}] [expr {$last_strap - $strap}] [expr {$vc_bar_x + $strap}] [expr {$top_bar + $strap}]
+rect m4 [expr {$vc_x - 0.3}] [expr {$top_bar - $strap}] [expr {$vc_bar_x + $strap}] [expr {$top_bar + $strap}]
+via3_at $vc_x $top_bar
+rect m4 [expr {$vss_bar_x - $strap}] [expr {$bottom_bar - $strap}] [expr {$vss_bar_x + $strap}] [expr {$first_strap + $strap}]
+rect m4 [expr {$vss_x - 0.3}] [expr {$bottom_bar - $strap}] [expr {$vss_bar_x + $strap}] [expr {$bottom_bar + $strap}]
+via3_at $vss_x $bottom_bar
+dict lappend riser_ends vc $top_bar
+dict lappend riser_ends vss $bottom_bar
 
 # risers to the bundle
-set riser_low [dict create vss $bottom_bar vc $top_bar \
-    vn [dict get $side_tracks bottom vn] vp [dict get $side_tracks bottom vp]]
 foreach net $risers {
     set x [dict get $riser_x $net]
-    set y_low [dict get $riser_low $net]
-    set y_high [track_y $net]
-    rect m3 [expr {$x - $riser_width / 2.0}] $y_low [expr {$x + $riser_width / 2.0}] $y_high
-    via2_at $x $y_high
+    set ends [lsort -real [dict get $riser_ends $net]]
+    rect m3 [expr {$x - $riser_width / 2.0}] [lindex $ends 0] [expr {$x + $riser_width / 2.0}] [lindex $ends end]
+    via2_at $x [track_y [dict get $riser_landing $net]]
 }
 
 # bundle tracks and ports
 set bundle_left [expr {$nmos_ring_left - 1.0}]
-set bundle_right [expr {$riser_x0 + [llength $risers] * $riser_pitch}]
-foreach net $nets {
+set bundle_right [expr {max($array_ring_right, $lower_ring_right)}]
+foreach net $track_nets {
     set y [track_y $net]
     rect m2 $bundle_left [expr {$y - $half_track}] $bundle_right [expr {$y + $half_track}]
 }
