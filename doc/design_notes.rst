@@ -2,7 +2,7 @@ Design notes
 ============
 
 Figures in this file come from ``signoff run signoff/algebraicref.toml`` of
-commit 85d1898 with the core extracted from its layout (capacitance only) and
+commit 0439161 with the core extracted from its layout (capacitance only) and
 the other blocks as schematics, unless a paragraph names another run. DC
 figures are the same on the schematic, because the extraction adds
 capacitance only.
@@ -109,13 +109,13 @@ core's devices).
 Corner             VN (V)  VP (V)  Untrimmed  Code 0  Code 15  Largest  Leg
                                    slope                       step     margin
 =================  ======  ======  =========  ======  =======  =======  ======
-tt                 1.0394  1.2756  6.2        -95.0   72.5     15.1     0.372
+tt                 1.0394  1.2756  6.2        -95.0   72.5     15.1     0.371
 ss_cold            1.0170  1.3099  -17.5      -116.5  47.3     14.8     0.167
-ff_hot             1.0787  1.2333  28.9       -73.6   96.2     15.3     0.557
-sf_cold            0.9636  1.3624  4.2        -97.8   71.5     15.2     0.111
-fs_cold            1.0283  1.2582  -8.1       -110.3  57.9     15.3     0.206
-ss_cold_res_low    1.0359  1.3233  14.0       -85.1   79.0     14.8     0.150
-ff_hot_low         1.0476  1.2129  -13.4      -116.5  53.9     15.4     0.205
+ff_hot             1.0787  1.2333  28.9       -73.6   96.2     15.3     0.555
+sf_cold            0.9636  1.3624  4.2        -97.8   71.5     15.2     0.110
+fs_cold            1.0283  1.2582  -8.1       -110.3  57.9     15.3     0.205
+ss_cold_res_low    1.0359  1.3233  14.0       -85.1   79.0     14.8     0.149
+ff_hot_low         1.0476  1.2129  -13.4      -116.5  53.9     15.4     0.204
 =================  ======  ======  =========  ======  =======  =======  ======
 
 Tester procedure
@@ -157,17 +157,21 @@ The untrimmed VREF and its 3-sigma over 30 samples:
 Corner             VREF (V)  3-sigma (V)          Line reg.    PSRR
                                                   (%/V)        (dB)
 =================  ========  ===================  ===========  ======
-tt                 0.5503    0.5412 to 0.5592     1.05         39.5
-ss_cold            0.5537    0.5439 to 0.5631     1.12         37.8
-ff_hot             0.5488    0.5400 to 0.5573     0.99         39.1
-sf_cold            0.5545    0.5448 to 0.5639     1.11         38.6
-fs_cold            0.5435    0.5347 to 0.5519     1.00         39.2
-ss_cold_res_low    0.5613    0.5519 to 0.5703     1.17         38.2
-ff_hot_low         0.5367    0.5275 to 0.5457     0.95         39.1
+tt                 0.5503    0.5384 to 0.5626     1.05         39.9
+ss_cold            0.5537    0.5413 to 0.5664     1.12         38.1
+ff_hot             0.5488    0.5371 to 0.5607     0.99         39.3
+sf_cold            0.5545    0.5423 to 0.5671     1.11         38.9
+fs_cold            0.5435    0.5319 to 0.5553     1.00         39.5
+ss_cold_res_low    0.5613    0.5491 to 0.5737     1.17         38.4
+ff_hot_low         0.5367    0.5247 to 0.5489     0.95         39.4
 =================  ========  ===================  ===========  ======
 
 The stretch row of the untrimmed 3-sigma at every corner misses at
-ff_hot_low by 0.7 mV. The budget below splits the sigma at ss_cold by
+ff_hot_low (0.5247 V, 3.3 mV low) and ss_cold_res_low (0.5737 V, 1.7 mV
+high). The same circuit drawn with the legs in one row gave a 3-sigma of
+0.5275 to 0.5703 V at those two corners, because the extracted devices draw
+other mismatch values for the same seeds, so 30 samples fix the sigma to
+about 13 %. The budget below splits the sigma at ss_cold by
 contributor (``make budget``: schematic, 30 samples, ``benches/budget.sp``
 and ``scripts/mismatch_budget.py``). The diodes' voltages are regressed on
 the logarithm of their own currents, and each current is split into the bias
@@ -229,14 +233,15 @@ Layout
 ------
 
 ``layout/ztc_core.tcl`` draws the core in Magic from the kit's generators
-(``make layout``, under 2 s). The NMOS branch, base and trim legs form one
-common-centroid row of units with a dummy at each end in an n-well ring on
-VDD, the two diodes sit beside it in their own rings, the divider's 120
-segments are interleaved with a dummy at each end in a p+ ring, and the three
-MIM units lie apart below it. The core is 62,129 um^2 and carries 2.28 pF of
-wiring capacitance. ``signoff run signoff/core.toml`` passes DRC, LVS and the
-core's row in about 12 s. The extracted core lowers the worst PSRR from
-39.7 dB to 37.8 dB (ss_cold) and leaves the TC after trim at 15.2 ppm/C.
+(``make layout``, under 2 s). The NMOS branch, base and trim legs are units
+in two rows, above and below the wiring bundle, each mirrored about the same
+centre with a dummy at each end, in n-well rings on VDD. The two diodes sit
+beside the upper row in their own rings. The divider's 120 segments are
+interleaved with a dummy at each end in a p+ ring, beside the column of the
+three MIM units. The core is 32,603 um^2 and carries 2.13 pF of wiring
+capacitance. ``signoff run signoff/core.toml`` passes DRC, LVS and the core's
+row in about 12 s. The extracted core lowers the worst PSRR from 39.7 dB to
+38.1 dB (ss_cold) and leaves the TC after trim at 15.2 ppm/C.
 
 .. image:: ztc_core_layout.png
 
@@ -249,19 +254,19 @@ from its deck to the last write of its log (``scripts/run_summary.py``):
 =========  ====  ===============
 Bench      Runs  Longest run (s)
 =========  ====  ===============
-op         217   7.0
-startup    70    10.4
-tc         21    11.4
-trim       7     127.5
-code       70    3.3
-headroom   70    1.3
-testpin    7     11.5
-linereg    7     1.5
-psrr       7     1.2
-stability  7     1.2
-noise      7     1.2
-bias       7     1.9
-buffer     7     1.4
+op         217   8.2
+startup    70    9.8
+tc         21    12.2
+trim       7     123.9
+code       70    3.0
+headroom   70    1.1
+testpin    7     10.2
+linereg    7     1.1
+psrr       7     1.4
+stability  7     1.4
+noise      7     1.0
+bias       7     1.1
+buffer     7     0.8
 =========  ====  ===============
 
-The whole run took 6 minutes 18 seconds on 8 cores, the faults 6 seconds.
+The whole run took 6 minutes 47 seconds on 8 cores, the faults 7 seconds.

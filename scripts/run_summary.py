@@ -56,7 +56,7 @@ def main(run):
         samples = [value for value in samples if value is not None]
         spread = "n/a"
         if len(samples) > 2:
-            mean, sigma = statistics.fmean(samples), statistics.pstdev(samples)
+            mean, sigma = statistics.fmean(samples), statistics.stdev(samples)
             spread = f"{mean - 3 * sigma:.4f} to {mean + 3 * sigma:.4f}"
         tcs = [figures(folder / "command.log").get("tc_ppm") for folder in spec.glob(f"tc/{corner}_vdd_*")]
         tcs = [value for value in tcs if value is not None]

@@ -18,26 +18,26 @@ AlgebraicRef is an all-MOS 0.55 V voltage reference IP on SKY130 for a wearable 
 
 ## Results
 
-The figures below come from a whole `signoff run signoff/algebraicref.toml` of commit 85d1898, with the core (ztc_core) extracted from its layout and the other blocks as schematics, at the five corners of the specification and two crossings (ss_cold_res_low: ss, 1.6 V, -20 C, res and cap low; ff_hot_low: ff, 1.6 V, 85 C, res and cap high). Rows whose figure is a DC value are the same on the schematic. The verdict of that run is SIGNOFF OPEN: `signoff/pending` lists the rows not built yet and the line regulation row, which is unmet after three attempts.
+The figures below come from a whole `signoff run signoff/algebraicref.toml` of commit 0439161, with the core (ztc_core) extracted from its layout and the other blocks as schematics, at the five corners of the specification and two crossings (ss_cold_res_low: ss, 1.6 V, -20 C, res and cap low; ff_hot_low: ff, 1.6 V, 85 C, res and cap high). Rows whose figure is a DC value are the same on the schematic. The verdict of that run is SIGNOFF OPEN: `signoff/pending` lists the rows not built yet and the line regulation row, which is unmet after three attempts.
 
 | Row | Limit | Worst | Where | Core |
 |---|---|---|---|---|
 | Temperature coefficient after the one-point trim (box, -20 to 85 C) | at most 150 ppm/C | 15.2 ppm/C | ff_hot_low, 1.6 V | extracted |
-| Untrimmed output, 3-sigma of 30 mismatch samples | 0.528 to 0.572 V | 0.5437 to 0.5633 V | ss_cold | extracted |
-| Start-up after a 10 us ramp, to 1% | at most 50 us | 40.3 us | ss_cold, 10 samples a corner | extracted |
-| PSRR at 10 kHz | at least 26 dB | 37.8 dB | ss_cold | extracted (39.7 dB on the schematic) |
+| Untrimmed output, 3-sigma of 30 mismatch samples | 0.528 to 0.572 V | 0.5413 to 0.5664 V | ss_cold | extracted |
+| Start-up after a 10 us ramp, to 1% | at most 50 us | 39.8 us | ss_cold, 10 samples a corner | extracted |
+| PSRR at 10 kHz | at least 26 dB | 38.1 dB | ss_cold | extracted (39.7 dB on the schematic) |
 | Supply current | at most 40 uA | 18.4 uA | tt | extracted |
-| Test pin error 100 us after select, 85 C | at most 1 mV | 0.017 mV | fs_cold | extracted |
+| Test pin error 100 us after select, 85 C | at most 1 mV | 0.016 mV | fs_cold | extracted |
 | VREF untrimmed | 0.5445 to 0.5555 V | 0.5503 V | tt | extracted |
 | VREF untrimmed, every corner and crossing | 0.528 to 0.572 V | 0.5367 to 0.5613 V | ff_hot_low, ss_cold_res_low | extracted |
 | Buffer phase margin | at least 55 deg | 64.4 deg | ss_cold_res_low | extracted |
-| Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uVrms | 84.0 uVrms | ff_hot | extracted |
+| Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uVrms | 84.3 uVrms | ff_hot | extracted |
 | Line regulation, 1.6 to 1.98 V at 27 C (project row) | at most 1 %/V | 1.17 %/V, unmet | ss_cold_res_low | extracted |
 | Trim code over 10 mismatch samples (project row) | 1 to 14 | 5 to 10 | ff_hot, ss_cold | extracted |
-| Untrimmed 3-sigma, every corner (project stretch row) | 0.528 to 0.572 V | 0.5275 V, unmet | ff_hot_low | extracted |
+| Untrimmed 3-sigma, every corner (project stretch row) | 0.528 to 0.572 V | 0.5247 V low, 0.5737 V high, unmet | ff_hot_low, ss_cold_res_low | extracted |
 | Model against transistors | at most 0.2% | not built | | |
 
-The core alone (`signoff run signoff/core.toml`) passes DRC, LVS and its row on the extracted layout: VC at the untrimmed code 0.5436 to 0.5546 V over the five corners, in 62,129 um^2.
+The core alone (`signoff run signoff/core.toml`) passes DRC, LVS and its row on the extracted layout: VC at the untrimmed code 0.5436 to 0.5546 V over the five corners, in 32,603 um^2.
 
 ![ztc_core layout](doc/ztc_core_layout.png)
 
