@@ -21,7 +21,6 @@ UNTRIMMED_CODE = 8
 # leg counts in pb units
 BASE_UNITS = 10.0
 STEP_UNITS = 1.0
-NMOS_UNITS = 4.0
 
 # divider: unit segment counts of r1 (vn), r2 (vp) and r3 (ground)
 SEGMENTS = (51, 47, 22)
@@ -81,15 +80,6 @@ def fit_pmos(readings):
     return vt, inv_sqrt_beta
 
 
-def nmos_slope(readings, coefficients=COEFFICIENTS):
-    # scaling this slope by the bias copy's current only carried the copy leg's own mismatch
-    # into the prediction, which tripled the spread of the picked code over mismatch at tt
-    i_n = NMOS_UNITS * readings.unit_a - divider_draw(readings.vn, readings.vref, SEGMENTS[0])
-    if i_n <= 0:
-        raise ValueError("no nmos current")
-    return coefficients["sn_typical"]
-
-
 def predicted_slopes_ppm(readings, coefficients=COEFFICIENTS):
     """Output slope at 32.5 C for every code, in ppm/C of VREF."""
     for name in ("unit_a", "vn", "vref", "vp_low", "vp_high"):
@@ -98,7 +88,9 @@ def predicted_slopes_ppm(readings, coefficients=COEFFICIENTS):
             raise ValueError(f"reading {name} is missing or not positive: {value}")
     vt, inv_sqrt_beta = fit_pmos(readings)
     a, b = weights()
-    sn = nmos_slope(readings, coefficients)
+    # scaling the nmos slope by the bias copy's current only carried the copy leg's own
+    # mismatch into the prediction, which tripled the spread of the picked code at tt
+    sn = coefficients["sn_typical"]
     slopes = []
     for code in CODES:
         # vp of this code from the fit, settled against its own divider draw

@@ -26,12 +26,12 @@ XDUT vdd 0 vref trim3 trim2 trim1 trim0 tsel1 tsel0 tpin algebraicref
 .control
 set num_threads=1
 op
-let vref_low = v(vref)
+let vref_first = v(vref)
 alter VDD dc=1.98
 alter VTRIM3 dc=1.98
 op
 let vref_high = v(vref)
-let vref_low = op1.vref_low
+let vref_low = op1.vref_first
 let linereg_pct_v = 100*abs(vref_high - vref_low)/(0.38*vref_low)
 echo "vref_low = $&vref_low"
 echo "vref_high = $&vref_high"

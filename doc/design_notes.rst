@@ -18,7 +18,7 @@ temperature and the NMOS diode is set above its own flat point, where VN
 rises. The divider weights cancel the two slopes at the untrimmed code 8.
 
 The flat points were found on the schematic devices by ``make sweeps``
-(``scripts/diode_sweep.py``). Each diode is fed by four pb units of the real
+(``scripts/diode_sweep.py``, run on commit 85d1898). Each diode is fed by four pb units of the real
 bias_gen at 1.8 V, its W/L is swept from 0.03 to 30 at a fixed L, and the
 table gives the gate voltage at 27 C where the -20 C and 85 C values meet.
 Where W/L would need W under 0.42 um, L is lengthened instead, so the rows at
@@ -63,8 +63,8 @@ diodes' overdrive:
 
       V0 = 2 (R_bottom / R_top) n UT ln 8,
 
-  about 0.29 V at 27 C, proportional to absolute temperature and a ratio of
-  the string.
+  about 0.31 V at 27 C (operating point of bias_gen alone at tt),
+  proportional to absolute temperature and a ratio of the string.
 * The multiplier's gate node ng is then VGS1 + V0. A long nfet_01v8 (NB,
   w = 1 um, l = 16 um) driven from ng carries
 
@@ -74,7 +74,9 @@ diodes' overdrive:
   threshold tracks N1's, so I_B depends neither on the sheet nor on the
   threshold corner.
 * The pair, NB and the P mirror are self-cascoded with wide devices, which
-  holds I_B to within 0.9 to 1.5 % between 1.6 V and 1.98 V.
+  holds I_B to within 0.9 to 1.3 % between 1.6 V and 1.98 V (plain ngspice
+  operating points of bias_gen alone at the seven corners' process and
+  temperature, loaded by one unit leg held at 0.9 V).
 * The start-up leg senses a pb copy and kicks ng, as before.
 
 The sheet now moves VREF by 7.6 mV between the res corners at ss (31 mV
@@ -189,7 +191,7 @@ Root sum           3.45
 VREF               3.86
 =================  ==========
 
-The bias current's sigma is 3.4 %. Its largest shares are the P mirror of the
+In the same budget run the bias current's sigma is 3.4 %. Its largest shares are the P mirror of the
 multiplier, whose ratio error reaches V0 at about its own size, and NB
 against N1.
 
@@ -197,8 +199,9 @@ Line regulation
 ---------------
 
 VREF moves 0.95 to 1.17 %/V between 1.6 V and 1.98 V at 27 C, against the
-project's 1 %/V. The bias current changes by about 0.9 % over that range and
-the l = 8 um legs, whose VSD follows the supply, by about 1.2 % more. At a
+project's 1 %/V. In the bias_gen runs named above, the bias current changes
+by 0.9 to 1.3 % over that range and a unit leg, whose VSD follows the supply,
+by 1.1 to 1.5 % more. At a
 sensitivity near 100 mV per e-fold that is about 2 mV. A supply-tracking
 cascode on the multiplier's copy halved the bias part but made every point of
 a .dc temperature sweep fall back to gmin stepping (``doc/failures.rst``).
@@ -212,9 +215,10 @@ Crossings
 ``signoff/algebraicref.toml`` judges every row at ss_cold_res_low (ss, 1.6 V,
 -20 C, res and cap low) and ff_hot_low (ff, 1.6 V, 85 C, res and cap high) as
 well as at the five corners. Outside CI, the shortest bench of each block
-(op, bias, buffer, stability, headroom, testpin and linereg) was run once at
-five further crossings with a scratch configuration that includes the
-project's: ff at 1.6 V and 85 C with res and cap low, sf and ss at 1.6 V and
+(op, bias, buffer, stability, headroom, testpin and linereg) was run once with
+``signoff sim`` at five further crossings, with a scratch configuration that
+includes the project's, on the circuits of commit 85d1898 and the core's
+first (one-row) layout extracted: ff at 1.6 V and 85 C with res and cap low, sf and ss at 1.6 V and
 85 C, fs at 1.98 V and -20 C, and sf at 1.6 V and -20 C with res and cap high.
 VREF stayed within 0.5454 to 0.5568 V, the phase margin at 67 degrees or more,
 the PMOS leg margin at 0.131 V or more, the bias stack margin at 0.38 V or

@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-The figures in this file come from single-bench runs of the schematic with
-``signoff sim`` at one corner, made while the blocks were being sized.
+The figures in this file come from runs made while the blocks were being
+sized: single-bench runs of the schematic with ``signoff sim``, or plain
+ngspice decks of the schematic with the kit's corner files. An entry that
+took its figure from an extracted layout says so.
 
 Bias law weaker than planned
     The core was first sized with a stand-in bias current rising as T^2.
@@ -94,7 +96,7 @@ Leaky lvt pass switches
 Half units in the layout
     The first layout drew each w = 10 um pb unit as two w = 5 um halves,
     which LVS merges. The kit bins w = 5 um and w = 10 um apart, so the
-    extracted core's VC at tt rose from 0.5488 V to 0.5746 V. Every leg is
+    extracted core's VC at tt (core bench on the extracted layout) rose from 0.5488 V to 0.5746 V. Every leg is
     now one device of the unit's width in both the schematic and the layout.
 
 Buffer phase margin with the longer units
@@ -133,3 +135,11 @@ Line regulation over 1 %/V (three attempts)
     (about 1.2 % over the supply range at l = 8 um), which only a cascode
     whose gate follows the supply can remove, and the PMOS legs have 0.11 V
     of margin at sf_cold and code 15.
+
+First trim step over 20 ppm/C
+    With a base leg of four units and trim legs of whole units, code 1 added
+    25 % to the PMOS current, and the step from code 0 to code 1 was 22 to
+    26 ppm/C at every corner (the review's runs of the proposed netlists).
+    Because the slope follows the square root of the current, the first step
+    is the largest. The base leg is now ten units, which gives at most
+    15.4 ppm/C a step.

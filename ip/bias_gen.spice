@@ -2,7 +2,7 @@
 
 * multiplier mirror, self-cascoded
 XP1 p1 pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58   $ large, the mirror ratio sets v0 and most of the bias mismatch
-XPC1 pm pm p1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ wide, holds p1 near 0.25 v under vdd
+XPC1 pm pm p1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ wide, holds p1 near 0.19 v under vdd
 XP2 p2 pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XPC2 ng pm p2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
@@ -22,13 +22,13 @@ XN2H d2 ng src vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=
 * resistor string
 * both branch currents meet in the bottom part, so the tap sits at
 * v0 = 2 (r_bottom / r_top) n ut ln 8, a ratio of the string and free of the sheet
-XRT src tap vss sky130_fd_pr__res_high_po w=0.35 l=150   $ about 0.37 ua a branch at tt
-XRB tap vss vss sky130_fd_pr__res_high_po w=0.35 l=350   $ v0 near 0.29 v at 27 c
+XRT src tap vss sky130_fd_pr__res_high_po w=0.35 l=150   $ about 0.44 ua a branch at tt
+XRB tap vss vss sky130_fd_pr__res_high_po w=0.35 l=350   $ v0 near 0.31 v at 27 c
 
 * square-law converter
 * nb's overdrive is vgs1 - vth + v0, so i = beta v0^2 with the thresholds of n1 and nb cancelling
 XNCB pb ng nb vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XNB nb ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.7 ua at tt in strong inversion
+XNB nb ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.67 ua at tt in strong inversion
 
 * pb diode, two units
 XPB1 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ unit copied by every pb consumer

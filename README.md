@@ -37,7 +37,7 @@ The figures below come from a whole `signoff run signoff/algebraicref.toml` of c
 | Untrimmed 3-sigma, every corner (project stretch row) | 0.528 to 0.572 V | 0.5247 V low, 0.5737 V high, unmet | ff_hot_low, ss_cold_res_low | extracted |
 | Model against transistors | at most 0.2% | not built | | |
 
-The core alone (`signoff run signoff/core.toml`) passes DRC, LVS and its row on the extracted layout: VC at the untrimmed code 0.5436 to 0.5546 V over the five corners, in 32,603 um^2.
+The core alone (`signoff run signoff/core.toml` of the same commit) passes DRC, LVS and its row on the extracted layout: VC at the untrimmed code 0.5436 to 0.5546 V over the five corners, in 32,603 um^2.
 
 ![ztc_core layout](doc/ztc_core_layout.png)
 
