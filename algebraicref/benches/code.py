@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from algebraicref import tester
+from algebraicref import model, tester
 from algebraicref.benches import deck, tc
 
 
@@ -11,7 +11,7 @@ def main():
     env = deck.environment()
     run_dir = Path(env["SIGNOFF_DIR"])
     readings = tc.take_readings(run_dir, env)
-    code = tester.pick_code(readings)
+    code = model.pick_code(readings)
     print(f"code = {code}")
     print(f"unit_ua = {readings.unit_a * 1e6:.4f}")
     return 0

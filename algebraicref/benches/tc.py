@@ -5,36 +5,37 @@ from pathlib import Path
 
 import numpy as np
 
-from algebraicref import measure, tester
+from algebraicref import measure, model, tester
 from algebraicref.benches import deck
 
 SWEEP = "dc temp -20 85 2.5"
+PROBES = {"unit_a": "i(vforce)", "vref": "v(vref)"}
+
+
+def step_params(step):
+    params = deck.code_bits(step.code)
+    params.update(s1=(step.tsel >> 1) & 1, s0=step.tsel & 1, rforce=1 if step.forced else 1e12)
+    return params
 
 
 def readings_deck(run_dir, env):
-    header = deck.header_at(env["SIGNOFF_HEADER"], 1.8, 27, run_dir / "header_27.spice")
-    low, high = tester.READ_CODES
+    header = deck.header_at(env["SIGNOFF_HEADER"], tester.TESTER_VDD, tester.TESTER_TEMP_C,
+                            run_dir / "header_27.spice")
+    first = tester.SEQUENCE[0]
     lines = ["tc readings at 27 C and 1.8 V"]
-    lines += deck.top_lines(header, env["SIGNOFF_NETLIST"], tester.UNTRIMMED_CODE, tsel=3, force_ohm=1)
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let unit_a = i(vforce)",
-        'echo "unit_a = $&unit_a"',
-        "let vref_read = v(vref)",
-        'echo "vref = $&vref_read"',
-        "alterparam s1=0",
-        "alterparam rforce=1e12",
-        "reset",
-        "op",
-        "let vn_read = v(tpin)",
-        'echo "vn = $&vn_read"',
-    ]
-    for name, code in (("vp_low", low), ("vp_high", high)):
-        lines += ["alterparam s1=1", "alterparam s0=0"]
-        lines += [f"alterparam {bit}={value}" for bit, value in deck.code_bits(code).items()]
-        lines += ["reset", "op", f"let {name} = v(tpin)", f'echo "{name} = $&{name}"']
+    lines += deck.top_lines(header, env["SIGNOFF_NETLIST"], first.code, tsel=first.tsel,
+                            force_ohm=step_params(first)["rforce"])
+    lines += [".control", "set num_threads=1", "op"]
+    present = step_params(first)
+    for step in tester.SEQUENCE:
+        params = step_params(step)
+        changed = {name: value for name, value in params.items() if present[name] != value}
+        if changed:
+            lines += [f"alterparam {name}={value}" for name, value in changed.items()]
+            lines += ["reset", "op"]
+        present = params
+        probe = PROBES.get(step.reading, "v(tpin)")
+        lines += [f"let {step.reading}_read = {probe}", f'echo "{step.reading} = $&{step.reading}_read"']
     lines += [".endc", ".end"]
     path = run_dir / "readings.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -78,7 +79,7 @@ def main():
     env = deck.environment()
     run_dir = Path(env["SIGNOFF_DIR"])
     readings = take_readings(run_dir, env)
-    code = tester.pick_code(readings)
+    code = model.pick_code(readings)
     temps, vref, vn, vp, vc = sweep(run_dir, env, code)
     print(f"code = {code}")
     print(f"unit_ua = {readings.unit_a * 1e6:.4f}")

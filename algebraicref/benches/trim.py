@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from algebraicref import measure, tester
+from algebraicref import measure, model, tester
 from algebraicref.benches import deck, tc
 
 
@@ -13,7 +13,7 @@ def all_codes_deck(run_dir, env):
     lines = ["trim sweep over all codes"]
     lines += deck.top_lines(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], 0)
     lines += [".control", "set num_threads=1"]
-    for code in tester.CODES:
+    for code in model.CODES:
         lines += [f"alterparam {bit}={value}" for bit, value in deck.code_bits(code).items()]
         lines += ["reset", tc.SWEEP, f"wrdata code{code}.txt v(vref) v(xdut.vn) v(xdut.vp)"]
     lines += [".endc", ".end"]
@@ -31,10 +31,10 @@ def main():
     env = deck.environment()
     run_dir = Path(env["SIGNOFF_DIR"])
     readings = tc.take_readings(run_dir, env)
-    code = tester.pick_code(readings)
+    code = model.pick_code(readings)
     deck.run_ngspice(all_codes_deck(run_dir, env), run_dir / "codes.log")
     box, slopes = [], []
-    for each in tester.CODES:
+    for each in model.CODES:
         temps, (vref, _, _) = measure.read_wrdata(run_dir / f"code{each}.txt")
         box.append(measure.box_tc_ppm(temps, vref))
         slopes.append(slope_ppm(temps, vref))
@@ -49,7 +49,7 @@ def main():
     print(f"slope_code0_ppm = {slopes[0]:.1f}")
     print(f"slope_code15_ppm = {slopes[15]:.1f}")
     print(f"largest_step_ppm = {float(steps.max()):.1f}")
-    predicted = tester.predicted_slopes_ppm(readings)
+    predicted = model.predicted_slopes_ppm(readings)
     print(f"predicted_untrimmed_ppm = {predicted[tester.UNTRIMMED_CODE]:.1f}")
     return 0
 
