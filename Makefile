@@ -3,15 +3,24 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps ctrl typical test signoff pytest pending sweeps budget clean layout layout-png
+.PHONY: all deps ctrl flow typical test signoff pytest pending sweeps budget clean layout layout-png
 
 all: test
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-build/ctrl/ctrl.spice: rtl/ctrl.sv scripts/ctrl_spice.py
-	$(PYTHON) scripts/ctrl_spice.py
+FLOW_NETLIST := build/flow/results/sky130hd/ctrl/base/6_final.v
+
+# a fresh folder each time, because the stock flow resumes from whatever it finds
+$(FLOW_NETLIST): rtl/ctrl.sv flow/config.mk flow/ctrl.sdc flow/run.sh
+	rm -rf build/flow
+	flow/run.sh build/flow
+
+flow: $(FLOW_NETLIST)
+
+build/ctrl/ctrl.spice: $(FLOW_NETLIST) scripts/ctrl_spice.py
+	$(PYTHON) scripts/ctrl_spice.py --netlist $(FLOW_NETLIST) --out-dir build/ctrl
 
 ctrl: build/ctrl/ctrl.spice
 
