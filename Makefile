@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps ctrl flow typical test signoff pytest pending sweeps budget clean layout layout-png
+.PHONY: all deps ctrl flow typical test signoff pytest pending sweeps budget clean layout layout-png plots
 
 all: test
 
@@ -72,3 +72,8 @@ clean:
 budget: ctrl
 	$(SIGNOFF) sim signoff/algebraicref.toml budget --corner ss_cold --schematic --samples 30 --out build/budget
 	$(PYTHON) scripts/mismatch_budget.py build/budget/spec/budget/ss_cold_sample_*
+
+# datasheet curves (doc/*.png) from the records of the last signoff run, RUN naming that run
+plots: deps
+	@test -n "$(RUN)" || { echo "usage: make plots RUN=<commit of the signoff run>" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet_plots.py "$(RUN)"

@@ -36,5 +36,10 @@ let linereg_pct_v = 100*abs(vref_high - vref_low)/(0.38*vref_low)
 echo "vref_low = $&vref_low"
 echo "vref_high = $&vref_high"
 echo "linereg_pct_v = $&linereg_pct_v"
+* curve for the datasheet
+* trim3 stays at 1.98 V over the sweep, so it is above the supply below 1.98 V. The ctrl input
+* is a gate and still reads high, which leaves the code at 8 as in the two readings above.
+dc VDD 1.6 1.98 0.01
+wrdata linereg.txt v(vref)
 .endc
 .end

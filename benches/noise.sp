@@ -29,5 +29,8 @@ noise v(vref) vdd dec 20 10 100k
 setplot noise2
 let noise_uvrms = onoise_total*1e6
 echo "noise_uvrms = $&noise_uvrms"
+* curve for the datasheet
+setplot noise1
+wrdata noise.txt onoise_spectrum
 .endc
 .end

@@ -31,5 +31,8 @@ echo "vref_dc = $&vref_dc"
 ac lin 1 10k 10k
 let psrr_db = -db(v(vref))
 echo "psrr_db = $&psrr_db"
+* curve for the datasheet
+ac dec 20 1 100meg
+wrdata psrr.txt v(vref)
 .endc
 .end

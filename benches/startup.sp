@@ -26,7 +26,16 @@ XDUT vdd 0 vref trim3 trim2 trim1 trim0 tsel1 tsel0 tpin algebraicref
 .control
 set num_threads=1
 save v(vref)
+save v(vdd)
 tran 20n 100u uic
 wrdata startup.txt v(vref)
+* curve for the datasheet, 401 points on a 0.25 us grid
+set startup_plot = $curplot
+setplot new
+compose time start=0 stop=100u step=0.25u
+setscale time
+let vdd_curve = interpolate({$startup_plot}.v(vdd))
+let vref_curve = interpolate({$startup_plot}.v(vref))
+wrdata startup_curve.txt vdd_curve vref_curve
 .endc
 .end

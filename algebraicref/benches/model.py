@@ -344,7 +344,7 @@ def run(run_dir, path):
 def build(run_dir, env, code):
     """Every model parameter from block runs at this corner."""
     vdd = float(env["SIGNOFF_VDD"])
-    other_vdd = 1.98 if vdd < 1.9 else 1.6
+    other_vdd = other_supply(vdd)
     core = core_netlist.read_core(Path(env["SIGNOFF_NETLIST"]).read_text())
     nmos_device, pmos_device = core_netlist.diodes(core)
 
@@ -372,7 +372,8 @@ def build(run_dir, env, code):
     legs = model.Legs(nmos_law, model.BASE_UNITS, trim, lambda_law)
 
     # supply coefficient of the bias alone, the legs' own vsd taken out
-    unit_other = at_supply["base"][0] / model.BASE_UNITS / legs.channel_modulation(temps_k[1], other_vdd - nodes_supply["vp"][0])
+    modulation_other = legs.channel_modulation(temps_k[1], other_vdd - nodes_supply["vp"][0])
+    unit_other = at_supply["base"][0] / model.BASE_UNITS / modulation_other
     supply = math.log(unit_other / unit[1]) / (other_vdd - vdd)
     bias = model.fit_bias_law(temps_k, unit, vdd, supply)
 
@@ -399,6 +400,15 @@ def build(run_dir, env, code):
     return reference, 100.0 * max(closure), core, point
 
 
+def other_supply(vdd):
+    return 1.98 if vdd < 1.9 else 1.6
+
+
+def errors_pct(reference, temps, vref, code, vdd):
+    predicted = np.array([reference.vref(t, code, vdd) for t in temps])
+    return np.abs(predicted - vref) / vref * 100.0
+
+
 def main():
     env = deck.environment()
     run_dir = Path(env["SIGNOFF_DIR"])
@@ -408,13 +418,27 @@ def main():
     reference, closure_pct, core, point = build(run_dir, env, code)
 
     temps, vref, _, _, _ = tc.sweep(run_dir, env, code, name="compare")
-    predicted = np.array([reference.vref(t, code, vdd) for t in temps])
-    error = np.abs(predicted - vref) / vref * 100.0
+    error = errors_pct(reference, temps, vref, code, vdd)
     worst = int(np.argmax(error))
+
+    # the same parameters at the ends of the trim and at the other end of the supply
+    elsewhere = []
+    for other_code in (0, 15):
+        temps_other, vref_other, _, _, _ = tc.sweep(run_dir, env, other_code, name=f"compare_code{other_code}")
+        elsewhere.append(errors_pct(reference, temps_other, vref_other, other_code, vdd).max())
+    supply = other_supply(vdd)
+    header = deck.header_at(env["SIGNOFF_HEADER"], supply, float(env["SIGNOFF_TEMP"]), run_dir / "header_supply.spice")
+    temps_other, vref_other, _, _, _ = tc.sweep(run_dir, dict(env, SIGNOFF_HEADER=str(header)), code,
+                                                name="compare_supply")
+    supply_error = errors_pct(reference, temps_other, vref_other, code, supply).max()
 
     print(f"code = {code}")
     print(f"error_pct = {error[worst]:.4f}")
     print(f"error_at_c = {temps[worst]:.1f}")
+    print(f"error_code0_pct = {elsewhere[0]:.4f}")
+    print(f"error_code15_pct = {elsewhere[1]:.4f}")
+    print(f"error_supply_pct = {supply_error:.4f}")
+    print(f"error_elsewhere_pct = {max(*elsewhere, supply_error):.4f}")
     print(f"weight_error_pct = {reference.legs.weight_error_pct():.3f}")
     for bit, weight in enumerate(reference.legs.trim):
         print(f"weight_bit{bit} = {weight:.4f}")
