@@ -6,8 +6,9 @@
     VREF = VC + Vos(T)
 
 with Vth(T) = Vth0 + a dT + b dT^2, beta(T) = beta0 (T/T0)^-m exp(c ln^2(T/T0)), the bias law
-I_u(T) = I_u0 (T/T0)^n exp(q ln^2(T/T0)) exp(k (VDD - VDD0)), the legs' channel-length
-modulation lambda(T) and R(T) = R0 (1 + tc1 dT + tc2 dT^2), each quadratic in dT = T - T0.
+I_u(T) = I_u0 (T/T0)^n exp(q ln^2(T/T0)) exp(k(T) (VDD - VDD0)), the legs' channel-length
+modulation lambda(T), the leakage of each unit left off and R(T) = R0 (1 + tc1 dT + tc2 dT^2),
+each quadratic in dT = T - T0.
 """
 
 from dataclasses import dataclass, field, replace
@@ -112,27 +113,32 @@ def fit_diode(temps_k, currents, vgs):
 
 # bias law
 
+def polynomial(coefficients, dt):
+    return sum(c * dt ** power for power, c in enumerate(coefficients))
+
+
 @dataclass
 class BiasLaw:
     unit0_a: float
     exponent: float
     curvature: float = 0.0
-    supply_coefficient: float = 0.0   # d ln I / dVDD, 1/V
+    supply_law: tuple = (0.0, 0.0, 0.0)   # k(T) = d ln I / dVDD in 1/V, quadratic in dT
     vdd0: float = 1.8
 
     def unit_current(self, temp_k, vdd=None):
         x = math.log(temp_k / T0_K)
-        supply = 0.0 if vdd is None else self.supply_coefficient * (vdd - self.vdd0)
+        supply = 0.0 if vdd is None else polynomial(self.supply_law, temp_k - T0_K) * (vdd - self.vdd0)
         return self.unit0_a * math.exp(self.exponent * x + self.curvature * x * x + supply)
 
 
-def fit_bias_law(temps_k, unit_currents, vdd0, supply_coefficient=0.0):
+def fit_bias_law(temps_k, unit_currents, vdd0, supply_coefficients=(0.0, 0.0, 0.0)):
     temps_k = np.asarray(temps_k, dtype=float)
     unit_currents = np.asarray(unit_currents, dtype=float)
     if np.any(unit_currents <= 0) or not np.all(np.isfinite(unit_currents)):
         raise ValueError(f"unit currents must be positive: {unit_currents.tolist()}")
     log_i0, exponent, curvature = quadratic_through(np.log(temps_k / T0_K), np.log(unit_currents))
-    return BiasLaw(math.exp(log_i0), exponent, curvature, supply_coefficient, vdd0)
+    supply_law = quadratic_through(temps_k - T0_K, supply_coefficients)
+    return BiasLaw(math.exp(log_i0), exponent, curvature, supply_law, vdd0)
 
 
 # divider and buffer
@@ -187,17 +193,53 @@ class Divider:
 
 @dataclass
 class Buffer:
-    offset0_v: float = 0.0
-    doffset_dt: float = 0.0
-    d2offset_dt2: float = 0.0
+    """VREF - VC = Vos(T) + e(T) VC, with e the unity-gain loop's tracking error."""
+    offset_law: tuple = (0.0, 0.0, 0.0)
+    tracking_law: tuple = (0.0, 0.0, 0.0)
 
-    def offset(self, temp_k):
+    def offset(self, temp_k, vc=0.0):
         dt = temp_k - T0_K
-        return self.offset0_v + self.doffset_dt * dt + self.d2offset_dt2 * dt * dt
+        return polynomial(self.offset_law, dt) + polynomial(self.tracking_law, dt) * vc
+def fit_buffer(temps_k, inputs_low, outputs_low, inputs_high, outputs_high):
+    """From VREF - VC at two input levels at each temperature."""
+    inputs_low, outputs_low, inputs_high, outputs_high = (
+        np.asarray(values, dtype=float) for values in (inputs_low, outputs_low, inputs_high, outputs_high))
+    if np.any(inputs_high <= inputs_low):
+        raise ValueError("buffer inputs must be apart")
+    tracking = (outputs_high - outputs_low) / (inputs_high - inputs_low)
+    offsets = outputs_low - tracking * inputs_low
+    dt = np.asarray(temps_k, dtype=float) - T0_K
+    return Buffer(quadratic_through(dt, offsets), quadratic_through(dt, tracking))
 
 
-def fit_buffer(temps_k, offsets):
-    return Buffer(*quadratic_through(np.asarray(temps_k, dtype=float) - T0_K, offsets))
+NIL_LEAKAGE_A = 10e-12
+
+
+@dataclass
+class Leakage:
+    """A small current that grows exponentially with temperature: sign exp(c0 + c1 dT + c2 dT^2)."""
+    sign: float = 0.0
+    law: tuple = (0.0, 0.0, 0.0)
+
+    def current(self, temp_k):
+        return self.sign * math.exp(polynomial(self.law, temp_k - T0_K)) if self.sign else 0.0
+
+
+def fit_leakage(temps_k, currents):
+    currents = np.asarray(currents, dtype=float)
+    if not np.all(np.isfinite(currents)):
+        raise ValueError(f"leakage currents must be finite: {currents.tolist()}")
+    largest = float(np.max(np.abs(currents)))
+    if largest == 0.0:
+        return Leakage()
+    sign = float(np.sign(currents[np.argmax(np.abs(currents))]))
+
+    # a cold point of the other sign is taken as nil if it is under 10 pA or 5% of the hot one
+    aligned = currents * sign
+    if np.any(aligned < -max(0.05 * largest, NIL_LEAKAGE_A)):
+        raise ValueError(f"leakage changes sign across temperature: {currents.tolist()}")
+    aligned = np.maximum(aligned, 1e-4 * largest)
+    return Leakage(sign, quadratic_through(np.asarray(temps_k, dtype=float) - T0_K, np.log(aligned)))
 
 
 # legs and the whole reference
@@ -208,19 +250,24 @@ class Legs:
     base: float = BASE_UNITS
     trim: tuple = TRIM_UNITS
     lambda_law: tuple = (0.0, 0.0, 0.0)         # lambda(T) in 1/V, quadratic in dT
+    leak_law: tuple = ()                        # ln of an off unit's current, quadratic in dT
 
     def nmos(self, temp_k=T0_K):
-        dt = temp_k - T0_K
-        return self.nmos_law[0] + self.nmos_law[1] * dt + self.nmos_law[2] * dt * dt
+        return polynomial(self.nmos_law, temp_k - T0_K)
 
     def channel_modulation(self, temp_k, vsd):
-        dt = temp_k - T0_K
-        return 1.0 + (self.lambda_law[0] + self.lambda_law[1] * dt + self.lambda_law[2] * dt * dt) * vsd
+        return 1.0 + polynomial(self.lambda_law, temp_k - T0_K) * vsd
+
+    def leakage(self, temp_k):
+        return math.exp(polynomial(self.leak_law, temp_k - T0_K)) if self.leak_law else 0.0
 
     def pmos(self, code):
         if code not in CODES:
             raise ValueError(f"trim code {code} outside 0 to 15")
         return self.base + sum(weight for bit, weight in enumerate(self.trim) if (code >> bit) & 1)
+
+    def pmos_off(self, code):
+        return sum(self.trim) + self.base - self.pmos(code)
 
     def weight_error_pct(self):
         """Largest departure of a trim leg from its design weight, in percent."""
@@ -246,6 +293,8 @@ class Reference:
     divider: Divider
     buffer: Buffer = field(default_factory=Buffer)
     legs: Legs = field(default_factory=Legs)
+    into_vn: Leakage = field(default_factory=Leakage)   # the test mux, switched off
+    into_vp: Leakage = field(default_factory=Leakage)
 
     def solve(self, temp_c, code, vdd=None):
         temp_k = kelvin(temp_c)
@@ -257,9 +306,12 @@ class Reference:
         # the divider draws about a tenth of each branch, so this settles in a few passes
         for _ in range(100):
             legs_n = self.legs.nmos(temp_k) * unit * self.legs.channel_modulation(temp_k, vdd - vn)
-            legs_p = self.legs.pmos(code) * unit * self.legs.channel_modulation(temp_k, vdd - vp)
+            legs_p = (self.legs.pmos(code) * unit * self.legs.channel_modulation(temp_k, vdd - vp)
+                      + self.legs.pmos_off(code) * self.legs.leakage(temp_k))
             vc = self.divider.vc(vn, vp, temp_k)
             draw_n, draw_p = self.divider.draws(vn, vp, vc, temp_k)
+            legs_n += self.into_vn.current(temp_k)
+            legs_p += self.into_vp.current(temp_k)
             vn_next = self.nmos.vgs(legs_n - draw_n, temp_k)
             vp_next = self.pmos.vgs(legs_p - draw_p, temp_k)
             settled = abs(vn_next - vn) < 1e-10 and abs(vp_next - vp) < 1e-10
@@ -270,7 +322,7 @@ class Reference:
             raise ArithmeticError(f"model did not settle at {temp_c} C, code {code}")
         vc = self.divider.vc(vn, vp, temp_k)
         draw_n, draw_p = self.divider.draws(vn, vp, vc, temp_k)
-        return Operating(vn, vp, vc, vc + self.buffer.offset(temp_k), legs_n - draw_n, legs_p - draw_p, unit)
+        return Operating(vn, vp, vc, vc + self.buffer.offset(temp_k, vc), legs_n - draw_n, legs_p - draw_p, unit)
 
     def vref(self, temp_c, code, vdd=None):
         return self.solve(temp_c, code, vdd).vref

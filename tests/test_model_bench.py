@@ -135,7 +135,7 @@ def test_mismatch_sigmas_of_known_columns():
     assert sigmas["log_nmos_legs"] == pytest.approx(0.01 * std / 2.0)
     assert sigmas["log_pmos_legs"] == pytest.approx(0.01 * std / np.sqrt(18.0))
     assert sigmas["offset"] == pytest.approx(5e-4 * std)
-    assert sigmas["divider"] == 0.0
+    assert sigmas["divider"] == pytest.approx(0.0, abs=1e-12)
     assert sigmas["log_unit"] == pytest.approx(np.sqrt(0.03 ** 2 - 0.01 ** 2) * std)
     del values["mm_buffer_3"]
     with pytest.raises(RuntimeError):
@@ -149,3 +149,68 @@ def test_spectrum_on_another_scale_fails(tmp_path):
     assert density == pytest.approx([1e-12, 1e-14])
     with pytest.raises(RuntimeError):
         bench.spectrum(path, np.array([10.0, 1000.0]))
+
+
+def synthetic_runs(lam=0.04, unit=0.33e-6, supply_k=-0.02, leak=2e-11, weights=(1.0, 2.0, 4.0, 8.0)):
+    """In-place records of legs that follow I = units I_u (1 + lambda VSD) exactly, at three temperatures."""
+    temps_k = np.array([model.kelvin(t) for t in bench.TEMPS_C])
+    vdd, other_vdd = 1.6, 1.98
+
+    def run(code, supply):
+        vn = np.array([0.98, 1.02, 1.06])
+        vp = np.array([1.28, 1.26, 1.24]) + 0.004 * code
+        bias = unit * np.exp(supply_k * (supply - vdd))
+        currents = {"nmos": 4.0 * bias * (1 + lam * (supply - vn)), "base": 10.0 * bias * (1 + lam * (supply - vp))}
+        for bit, weight in enumerate(weights):
+            on = (code >> bit) & 1
+            currents[f"bit{bit}"] = weight * (bias * (1 + lam * (supply - vp)) if on else leak * np.ones(3))
+        nodes = {"vn": vn, "vp": vp, "vc": 0.55 * np.ones(3), "vref": 0.55 * np.ones(3), "pb": 0.9 * np.ones(3)}
+        return currents, nodes
+
+    return temps_k, vdd, other_vdd, run(0, vdd), run(15, vdd), run(15, other_vdd)
+
+
+def test_fit_legs_recovers_known_legs():
+    temps_k, vdd, other_vdd, none, every, supply = synthetic_runs()
+    legs, bias = bench.fit_legs(temps_k, vdd, other_vdd, none, every, supply)
+    assert legs.channel_modulation(model.kelvin(27.0), 1.0) == pytest.approx(1.04, rel=1e-9)
+    assert legs.nmos(model.kelvin(60.0)) == pytest.approx(4.0, rel=1e-9)
+    assert legs.trim == pytest.approx((1.0, 2.0, 4.0, 8.0))
+    assert legs.leakage(model.kelvin(40.0)) == pytest.approx(2e-11, rel=1e-6)
+    assert bias.unit_current(model.kelvin(27.0)) == pytest.approx(0.33e-6, rel=1e-9)
+    assert bias.unit_current(model.kelvin(27.0), 1.98) == pytest.approx(0.33e-6 * np.exp(-0.02 * 0.38), rel=1e-9)
+
+
+def test_fit_legs_sees_swapped_weights_and_a_doubled_lambda():
+    temps_k, vdd, other_vdd, none, every, supply = synthetic_runs(lam=0.08, weights=(1.0, 2.0, 8.0, 4.0))
+    legs, _ = bench.fit_legs(temps_k, vdd, other_vdd, none, every, supply)
+    assert legs.weight_error_pct() == pytest.approx(100.0)
+    assert legs.channel_modulation(model.kelvin(27.0), 1.0) == pytest.approx(1.08, rel=1e-9)
+
+
+def test_fit_legs_on_swapped_runs_reads_the_weights_off():
+    temps_k, vdd, other_vdd, none, every, supply = synthetic_runs()
+    legs, _ = bench.fit_legs(temps_k, vdd, other_vdd, every, none, supply)
+    assert legs.weight_error_pct() > 99.0
+
+
+def test_leakage_fit_and_its_sign():
+    temps_k = [model.kelvin(t) for t in bench.TEMPS_C]
+    grow = [1e-12 * np.exp(0.08 * (k - model.T0_K)) for k in temps_k]
+    fitted = model.fit_leakage(temps_k, grow)
+    assert fitted.current(model.kelvin(60.0)) == pytest.approx(1e-12 * np.exp(0.08 * 33.0), rel=1e-9)
+    assert model.fit_leakage(temps_k, [-x for x in grow]).current(model.kelvin(60.0)) < 0
+    assert model.fit_leakage(temps_k, [-2e-12, 5e-12, 3e-9]).current(model.kelvin(84.5)) == pytest.approx(3e-9)
+    with pytest.raises(ValueError):
+        model.fit_leakage(temps_k, [-1e-9, 5e-12, 3e-9])
+    assert model.fit_leakage(temps_k, [0.0, 0.0, 0.0]).current(model.kelvin(60.0)) == 0.0
+
+
+def test_buffer_fit_splits_offset_and_tracking():
+    temps_k = [model.kelvin(t) for t in bench.TEMPS_C]
+    offset, tracking = -60e-6, -2e-3
+    low, high = [0.54] * 3, [0.57] * 3
+    buffer = model.fit_buffer(temps_k, low, [offset + tracking * 0.54] * 3, high, [offset + tracking * 0.57] * 3)
+    assert buffer.offset(model.kelvin(27.0), 0.55) == pytest.approx(offset + tracking * 0.55)
+    with pytest.raises(ValueError):
+        model.fit_buffer(temps_k, high, [0.0] * 3, low, [0.0] * 3)

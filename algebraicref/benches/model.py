@@ -1,6 +1,7 @@
 """Model parameters from block runs at one corner, then the model against the whole circuit."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -9,10 +10,13 @@ import numpy as np
 from algebraicref import core_netlist, measure, model, tester
 from algebraicref.benches import deck, tc
 
-TEMPS_C = (-20.0, 32.5, 85.0)
-CURRENT_FACTORS = (0.9, 1.0, 1.1)
+# fit temperatures off the comparison's 2.5 C grid, so that no compared point is a fitted one
+TEMPS_C = (-19.0, 32.75, 84.5)
+NMOS_FACTORS = (0.9, 1.0, 1.1)
 NODES = ("v(xdut.vn)", "v(xdut.vp)", "v(xdut.vc)", "v(vref)", "v(xdut.pb)")
 NOISE_SWEEP = "dec 20 10 100k"
+COMPARE_POINTS = 43
+BUFFER_STEP_V = 0.015
 
 
 def dc_at(temp_c):
@@ -24,23 +28,20 @@ def temperature_sweep():
     return f"dc temp {low} {high} {middle - low}"
 
 
-# diodes and legs in place
+# diodes and legs in place, at the ends of the trim only
 
-def place_deck(run_dir, env, core, code, other_vdd):
+def place_deck(run_dir, env, core, other_vdd):
     text, probes = core_netlist.probed_core(core, core_netlist.CORE)
     cells = run_dir / "place_cells.spice"
     cells.write_text(core_netlist.replace_core(Path(env["SIGNOFF_NETLIST"]).read_text(), text))
     order = [(group, probe) for group, names in probes.items() for probe in names]
     vectors = " ".join(f"v.xdut.xcore.{probe}#branch" for _, probe in order) + " " + " ".join(NODES)
-    lines = [f"model: diode and leg currents in place at code {code}"]
-    lines += deck.top_lines(env["SIGNOFF_HEADER"], cells, code)
-    lines += [".control", "set num_threads=1", temperature_sweep(), f"wrdata place_code.txt {vectors}"]
+    lines = ["model: diode and leg currents in place at codes 0 and 15"]
+    lines += deck.top_lines(env["SIGNOFF_HEADER"], cells, 0)
+    lines += [".control", "set num_threads=1", temperature_sweep(), f"wrdata place_none.txt {vectors}"]
     lines += [f"alterparam {bit}=1" for bit in deck.code_bits(15)]
     lines += ["reset", temperature_sweep(), f"wrdata place_all.txt {vectors}"]
-    lines += [f"alterparam {bit}=0" for bit in deck.code_bits(0)]
-    lines += ["reset", temperature_sweep(), f"wrdata place_none.txt {vectors}"]
-    lines += [f"alterparam {bit}={value}" for bit, value in deck.code_bits(code).items()]
-    lines += [f"alterparam vdd={other_vdd}", "reset", dc_at(TEMPS_C[1]), f"wrdata place_supply.txt {vectors}"]
+    lines += [f"alterparam vdd={other_vdd}", "reset", temperature_sweep(), f"wrdata place_supply.txt {vectors}"]
     lines += [f"alterparam {bit}={value}" for bit, value in deck.code_bits(tester.UNTRIMMED_CODE).items()]
     lines += [f"alterparam vdd={env['SIGNOFF_VDD']}", "reset", dc_at(float(env['SIGNOFF_TEMP'])),
               f"wrdata place_noise.txt {vectors}"]
@@ -61,24 +62,57 @@ def read_place(path, order, points):
     return temps, currents, dict(vn=vn, vp=vp, vc=vc, vref=vref, pb=pb)
 
 
+def fit_legs(temps_k, vdd, other_vdd, none, every, supply):
+    """Legs and bias law from the in-place runs at code 0, code 15 and code 15 at the other supply.
+
+    Each run is (currents by group, node voltages), arrays over temps_k.
+    """
+    (at_none, nodes_none), (at_all, nodes_all), (at_supply, nodes_supply) = none, every, supply
+    dt = np.asarray(temps_k) - model.T0_K
+
+    # channel-length modulation from the base legs at both codes, whose gates see the same pb
+    vsd_none, vsd_all = vdd - nodes_none["vp"], vdd - nodes_all["vp"]
+    ratio = at_all["base"] / at_none["base"]
+    lambdas = (ratio - 1.0) / (vsd_all - ratio * vsd_none)
+    lambda_law = model.quadratic_through(dt, lambdas)
+
+    # one unit at zero vsd, the trim legs against the base and the nmos branch against both
+    unit = at_none["base"] / model.BASE_UNITS / (1.0 + lambdas * vsd_none)
+    trim = tuple(float(np.mean(at_all[f"bit{bit}"] / (at_all["base"] / model.BASE_UNITS))) for bit in range(4))
+    nmos_units = [at["nmos"] / (unit * (1.0 + lambdas * (vdd - nodes["vn"])))
+                  for at, nodes in ((at_none, nodes_none), (at_all, nodes_all))]
+    nmos_law = model.quadratic_through(dt, np.mean(nmos_units, axis=0))
+
+    # an off unit's leakage, read from the trim legs at code 0
+    leak = sum(at_none[f"bit{bit}"] for bit in range(4)) / sum(model.TRIM_UNITS)
+    leak_law = model.quadratic_through(dt, np.log(leak)) if np.all(leak > 0) else ()
+    legs = model.Legs(nmos_law, model.BASE_UNITS, trim, lambda_law, leak_law)
+
+    # supply coefficient of the bias alone, the legs' own vsd taken out
+    unit_other = at_supply["base"] / model.BASE_UNITS / (1.0 + lambdas * (other_vdd - nodes_supply["vp"]))
+    supply_coefficients = np.log(unit_other / unit) / (other_vdd - vdd)
+    return legs, model.fit_bias_law(temps_k, unit, vdd, supply_coefficients)
+
+
 # diode blocks
 
 def diode_deck(run_dir, env, nmos, pmos, currents):
     lines = ["model: diodes at three currents and three temperatures",
              f".include {env['SIGNOFF_HEADER']}", ".option reltol=1e-5"]
-    for k in range(len(CURRENT_FACTORS)):
+    points = len(currents["nmos"][0])
+    for k in range(points):
         lines.append(core_netlist.Device(f"XDN{k}", [f"dn{k}", f"dn{k}", "0", "0"], nmos.model, nmos.params).line())
         lines.append(f"IDN{k} 0 dn{k} {{in{k}}}")
         lines.append(core_netlist.Device(f"XDP{k}", ["0", "0", f"dp{k}", f"dp{k}"], pmos.model, pmos.params).line())
         lines.append(f"IDP{k} 0 dp{k} {{ip{k}}}")
-    lines.append(".param " + " ".join(f"in{k}=1u ip{k}=1u" for k in range(len(CURRENT_FACTORS))))
+    lines.append(".param " + " ".join(f"in{k}=1u ip{k}=1u" for k in range(points)))
     lines += [".control", "set num_threads=1"]
     for t, temp_c in enumerate(TEMPS_C):
-        for k, factor in enumerate(CURRENT_FACTORS):
-            lines.append(f"alterparam in{k}={currents['nmos'][t] * factor:.6e}")
-            lines.append(f"alterparam ip{k}={currents['pmos'][t] * factor:.6e}")
+        for k in range(points):
+            lines.append(f"alterparam in{k}={currents['nmos'][t][k]:.6e}")
+            lines.append(f"alterparam ip{k}={currents['pmos'][t][k]:.6e}")
         lines += ["reset", dc_at(temp_c)]
-        for k in range(len(CURRENT_FACTORS)):
+        for k in range(points):
             lines += [f"let vgs_n = v(dn{k})", f'echo "vgs_n_{t}_{k} = $&vgs_n"',
                       f"let vgs_p = v(dp{k})", f'echo "vgs_p_{t}_{k} = $&vgs_p"']
     lines += [".endc", ".end"]
@@ -87,13 +121,23 @@ def diode_deck(run_dir, env, nmos, pmos, currents):
     return path
 
 
+def diode_currents(none, every):
+    """Currents for the diode runs: the nmos about its own, the pmos across the whole trim."""
+    (at_none, _), (at_all, _) = none, every
+    nmos = 0.5 * (at_none["nmos_diode"] + at_all["nmos_diode"])
+    pmos_low, pmos_high = at_none["pmos_diode"], at_all["pmos_diode"]
+    return {
+        "nmos": [[current * factor for factor in NMOS_FACTORS] for current in nmos],
+        "pmos": [[low, math.sqrt(low * high), high] for low, high in zip(pmos_low, pmos_high)],
+    }
+
+
 def fit_diodes(values, currents):
     temps_k = [model.kelvin(t) for t in TEMPS_C]
     fitted = {}
     for name, key in (("nmos", "n"), ("pmos", "p")):
-        sets = [[currents[name][t] * f for f in CURRENT_FACTORS] for t in range(len(TEMPS_C))]
-        volts = [[figure(values, f"vgs_{key}_{t}_{k}") for k in range(len(CURRENT_FACTORS))]
-                 for t in range(len(TEMPS_C))]
+        sets = currents[name]
+        volts = [[figure(values, f"vgs_{key}_{t}_{k}") for k in range(len(sets[t]))] for t in range(len(TEMPS_C))]
         fitted[name] = model.fit_diode(temps_k, sets, volts)
     return fitted["nmos"], fitted["pmos"]
 
@@ -133,8 +177,9 @@ def buffer_deck(run_dir, env, nodes):
              "xbias vdd 0 pb bias_gen", "xota vdd 0 pb inp vref vref ota", "VIN inp 0 {vcv}",
              "CLOAD vref 0 20p", "RLOAD vref 0 1meg", ".param vcv=0.55", ".control", "set num_threads=1"]
     for t, temp_c in enumerate(TEMPS_C):
-        lines += [f"alterparam vcv={nodes['vc'][t]:.6f}", "reset", dc_at(temp_c),
-                  "let offset = v(vref) - v(inp)", f'echo "offset_{t} = $&offset"']
+        for level, shift in (("low", -BUFFER_STEP_V), ("high", BUFFER_STEP_V)):
+            lines += [f"alterparam vcv={nodes['vc'][t] + shift:.6f}", "reset", dc_at(temp_c),
+                      "let offset = v(vref) - v(inp)", f'echo "offset_{level}_{t} = $&offset"']
     lines += [".endc", ".end"]
     path = run_dir / "buffer.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -272,19 +317,32 @@ def noise_blocks(run_dir, env, core, point):
 
 # mismatch of each block, many copies in one run, each drawing its own devices
 
-MISMATCH_COPIES = 40
+# a single run of a hundred bias generators takes minutes to converge, four of 25 take seconds
+MISMATCH_CHUNK = 25
+MISMATCH_COPIES = 4 * MISMATCH_CHUNK
+MISMATCH_SEED = 101
 
 
-def mismatch_deck(run_dir, env, core, point):
-    text = Path(env["SIGNOFF_NETLIST"]).read_text()
+def seeded_header(header_path, seed, out_path):
+    """Copy of the corner's header with its own seed, so that each chunk draws other devices."""
+    text, count = re.subn(r"(?m)^\.option\s+seed\s*=\s*\S+", f".option seed={seed}", Path(header_path).read_text())
+    if count != 1:
+        raise RuntimeError(f"header {header_path} has {count} seed lines")
+    Path(out_path).write_text(text)
+    return out_path
+
+
+def mismatch_deck(run_dir, env, core, point, chunk):
     nmos, pmos = core_netlist.diodes(core)
     unit = core_netlist.legs(core)["base"][0]
-    lines = ["model: mismatch of the blocks at the untrimmed code", f".include {env['SIGNOFF_HEADER']}",
+    header = seeded_header(env["SIGNOFF_HEADER"], MISMATCH_SEED + chunk, run_dir / f"header_seed{chunk}.spice")
+    lines = ["model: mismatch of the blocks at the untrimmed code", f".include {header}",
              f".include {env['SIGNOFF_NETLIST']}", ".param MC_MM_SWITCH=1", ".subckt divider vn vp vc vss"]
     lines += [device.line() for device in core_netlist.resistors(core)]
     lines += [".ends divider", "VDD vdd 0 {vdd}", f"VHOLD hold 0 {point['vp']:.6f}", f"VPB pb 0 {point['pb']:.6f}",
               f"VN vn 0 {point['vn']:.6f}", f"VP vp 0 {point['vp']:.6f}", f"VIN inp 0 {point['vc']:.6f}"]
-    for k in range(MISMATCH_COPIES):
+    copies = range(chunk * MISMATCH_CHUNK, (chunk + 1) * MISMATCH_CHUNK)
+    for k in copies:
         lines += [
             core_netlist.Device(f"XDN{k}", [f"dn{k}", f"dn{k}", "0", "0"], nmos.model, nmos.params).line(),
             f"IDN{k} 0 dn{k} {point['nmos_diode']:.6e}",
@@ -300,7 +358,7 @@ def mismatch_deck(run_dir, env, core, point):
             f"RLOAD{k} out{k} 0 1meg",
         ]
     lines += [".control", "set num_threads=1", "op"]
-    for k in range(MISMATCH_COPIES):
+    for k in copies:
         lines += [f"let value = v(dn{k})", f'echo "mm_diode_n_{k} = $&value"',
                   f"let value = v(dp{k})", f'echo "mm_diode_p_{k} = $&value"',
                   f"let value = abs(i(vleg{k}))", f'echo "mm_leg_{k} = $&value"',
@@ -308,7 +366,7 @@ def mismatch_deck(run_dir, env, core, point):
                   f"let value = v(vc{k})", f'echo "mm_divider_{k} = $&value"',
                   f"let value = v(out{k}) - v(inp)", f'echo "mm_buffer_{k} = $&value"']
     lines += [".endc", ".end"]
-    path = run_dir / "mismatch.sp"
+    path = run_dir / f"mismatch{chunk}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -331,6 +389,23 @@ def mismatch_sigmas(values, legs, code, temp_k):
     }
 
 
+def mux_deck(run_dir, env, nodes):
+    """The test mux switched off, with vn and vp forced: what it puts into each node."""
+    lines = ["model: test mux leakage into vn and vp", f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}", ".option reltol=1e-5", "VDD vdd 0 {vdd}",
+             "VN vn 0 {vnv}", "VP vp 0 {vpv}", "VPB pb 0 {pbv}", "CTESTER tpin 0 10p",
+             "xmux vdd 0 pb vn vp tpin 0 vdd 0 vdd 0 vdd test_mux", ".param vnv=1 vpv=1 pbv=1",
+             ".control", "set num_threads=1"]
+    for t, temp_c in enumerate(TEMPS_C):
+        lines += [f"alterparam vnv={nodes['vn'][t]:.6f}", f"alterparam vpv={nodes['vp'][t]:.6f}",
+                  f"alterparam pbv={nodes['pb'][t]:.6f}", "reset", dc_at(temp_c),
+                  "let into = i(vn)", f'echo "into_vn_{t} = $&into"', "let into = i(vp)", f'echo "into_vp_{t} = $&into"']
+    lines += [".endc", ".end"]
+    path = run_dir / "mux.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def figure(values, name):
     if name not in values or not math.isfinite(values[name]):
         raise RuntimeError(f"block run printed no {name}")
@@ -341,72 +416,68 @@ def run(run_dir, path):
     return deck.figures(deck.run_ngspice(path, run_dir / (path.stem + ".log")))
 
 
-def build(run_dir, env, code):
-    """Every model parameter from block runs at this corner."""
+def build(run_dir, env):
+    """Every model parameter from block runs at this corner, none of them at a compared point."""
     vdd = float(env["SIGNOFF_VDD"])
     other_vdd = other_supply(vdd)
     core = core_netlist.read_core(Path(env["SIGNOFF_NETLIST"]).read_text())
     nmos_device, pmos_device = core_netlist.diodes(core)
-
-    place, order = place_deck(run_dir, env, core, code, other_vdd)
-    deck.run_ngspice(place, run_dir / "place.log")
-    _, at_code, nodes = read_place(run_dir / "place_code.txt", order, len(TEMPS_C))
-    _, at_all, nodes_all = read_place(run_dir / "place_all.txt", order, len(TEMPS_C))
-    _, at_none, nodes_none = read_place(run_dir / "place_none.txt", order, len(TEMPS_C))
-    _, at_supply, nodes_supply = read_place(run_dir / "place_supply.txt", order, 1)
     temps_k = [model.kelvin(t) for t in TEMPS_C]
 
-    # channel-length modulation from the base legs at codes 0 and 15, whose gates see the same pb
-    vsd_none, vsd_all = vdd - nodes_none["vp"], vdd - nodes_all["vp"]
-    ratio = at_all["base"] / at_none["base"]
-    lambdas = (ratio - 1.0) / (vsd_all - ratio * vsd_none)
-    lambda_law = model.quadratic_through(np.array(temps_k) - model.T0_K, lambdas)
-    vsd_code = vdd - nodes["vp"]
-    modulation = 1.0 + lambdas * vsd_code
+    place, order = place_deck(run_dir, env, core, other_vdd)
+    deck.run_ngspice(place, run_dir / "place.log")
+    runs = {}
+    for name in ("none", "all", "supply"):
+        _, currents, nodes = read_place(run_dir / f"place_{name}.txt", order, len(TEMPS_C))
+        runs[name] = (currents, nodes)
+    legs, bias = fit_legs(temps_k, vdd, other_vdd, runs["none"], runs["all"], runs["supply"])
 
-    # legs by group, in units of one base-leg unit at zero vsd
-    unit = at_code["base"] / model.BASE_UNITS / modulation
-    trim = tuple(float(np.mean(at_all[f"bit{bit}"] / (at_all["base"] / model.BASE_UNITS))) for bit in range(4))
-    nmos_units = at_code["nmos"] / (unit * (1.0 + lambdas * (vdd - nodes["vn"])))
-    nmos_law = model.quadratic_through(np.array(temps_k) - model.T0_K, nmos_units)
-    legs = model.Legs(nmos_law, model.BASE_UNITS, trim, lambda_law)
+    currents = diode_currents(runs["none"], runs["all"])
+    nmos, pmos = fit_diodes(run(run_dir, diode_deck(run_dir, env, nmos_device, pmos_device, currents)), currents)
+    middle = {name: 0.5 * (runs["none"][1][name] + runs["all"][1][name]) for name in ("vn", "vp", "vc", "pb")}
+    divider = fit_divider(run(run_dir, divider_deck(run_dir, env, core, middle)), middle)
+    offsets = run(run_dir, buffer_deck(run_dir, env, middle))
+    count = range(len(TEMPS_C))
+    buffer = model.fit_buffer(temps_k, [middle["vc"][t] - BUFFER_STEP_V for t in count],
+                              [figure(offsets, f"offset_low_{t}") for t in count],
+                              [middle["vc"][t] + BUFFER_STEP_V for t in count],
+                              [figure(offsets, f"offset_high_{t}") for t in count])
+    leaks = run(run_dir, mux_deck(run_dir, env, middle))
+    into_vn, into_vp = (model.fit_leakage(temps_k, [figure(leaks, f"into_{node}_{t}") for t in range(len(TEMPS_C))])
+                        for node in ("vn", "vp"))
+    reference = model.Reference(nmos, pmos, bias, divider, buffer, legs, into_vn, into_vp)
 
-    # supply coefficient of the bias alone, the legs' own vsd taken out
-    modulation_other = legs.channel_modulation(temps_k[1], other_vdd - nodes_supply["vp"][0])
-    unit_other = at_supply["base"][0] / model.BASE_UNITS / modulation_other
-    supply = math.log(unit_other / unit[1]) / (other_vdd - vdd)
-    bias = model.fit_bias_law(temps_k, unit, vdd, supply)
-
-    diode_currents = {"nmos": at_code["nmos_diode"], "pmos": at_code["pmos_diode"]}
-    nmos, pmos = fit_diodes(run(run_dir, diode_deck(run_dir, env, nmos_device, pmos_device, diode_currents)),
-                            diode_currents)
-    divider = fit_divider(run(run_dir, divider_deck(run_dir, env, core, nodes)), nodes)
-    offsets = run(run_dir, buffer_deck(run_dir, env, nodes))
-    buffer = model.fit_buffer(temps_k, [figure(offsets, f"offset_{t}") for t in range(len(TEMPS_C))])
-
-    reference = model.Reference(nmos, pmos, bias, divider, buffer, legs)
     _, at_noise, nodes_noise = read_place(run_dir / "place_noise.txt", order, 1)
     point = {name: float(values[0]) for name, values in nodes_noise.items()}
     point.update(nmos_diode=float(at_noise["nmos_diode"][0]), pmos_diode=float(at_noise["pmos_diode"][0]))
+    closure = max(closure_pct(reference, temps_k, *runs[name]) for name in ("none", "all"))
+    return reference, closure, core, point
 
-    # the legs less the divider's draw against the diode currents measured in place
-    closure = []
-    for t in range(len(TEMPS_C)):
-        draw_n, draw_p = divider.draws(nodes["vn"][t], nodes["vp"][t], nodes["vc"][t], temps_k[t])
-        closure.append(abs(at_code["nmos"][t] - draw_n - at_code["nmos_diode"][t]) / at_code["nmos_diode"][t])
-        groups = ["base"] + [f"bit{bit}" for bit in range(4) if (code >> bit) & 1]
-        pmos_legs = sum(at_code[group][t] for group in groups)
-        closure.append(abs(pmos_legs - draw_p - at_code["pmos_diode"][t]) / at_code["pmos_diode"][t])
-    return reference, 100.0 * max(closure), core, point
+
+def closure_pct(reference, temps_k, currents, nodes):
+    """Every leg, on or off, with the mux and less the divider's draw, against the diodes read in place."""
+    worst = 0.0
+    pmos_groups = ["base"] + [f"bit{bit}" for bit in range(4)]
+    for t, temp_k in enumerate(temps_k):
+        draw_n, draw_p = reference.divider.draws(nodes["vn"][t], nodes["vp"][t], nodes["vc"][t], temp_k)
+        nmos = currents["nmos"][t] - draw_n + reference.into_vn.current(temp_k)
+        pmos = sum(currents[group][t] for group in pmos_groups) - draw_p + reference.into_vp.current(temp_k)
+        worst = max(worst, abs(nmos / currents["nmos_diode"][t] - 1.0), abs(pmos / currents["pmos_diode"][t] - 1.0))
+    return 100.0 * worst
 
 
 def other_supply(vdd):
     return 1.98 if vdd < 1.9 else 1.6
 
 
-def errors_pct(reference, temps, vref, code, vdd):
+def compared(reference, temps, vref, code, vdd):
+    """Largest level error (percent) and box tc error (ppm/C) of the model against one sweep."""
+    if temps.size != COMPARE_POINTS or temps[0] != -20.0 or temps[-1] != 85.0:
+        raise RuntimeError(f"comparison sweep holds {temps.size} points from {temps[0]} to {temps[-1]} C")
     predicted = np.array([reference.vref(t, code, vdd) for t in temps])
-    return np.abs(predicted - vref) / vref * 100.0
+    error = np.abs(predicted - vref) / vref * 100.0
+    slope = abs(measure.box_tc_ppm(temps, predicted) - measure.box_tc_ppm(temps, vref))
+    return error, slope
 
 
 def main():
@@ -415,46 +486,54 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     readings = tc.take_readings(run_dir, env)
     code = model.pick_code(readings)
-    reference, closure_pct, core, point = build(run_dir, env, code)
+    reference, closure, core, point = build(run_dir, env)
 
     temps, vref, _, _, _ = tc.sweep(run_dir, env, code, name="compare")
-    error = errors_pct(reference, temps, vref, code, vdd)
+    error, slope = compared(reference, temps, vref, code, vdd)
     worst = int(np.argmax(error))
+    slopes = [slope]
 
     # the same parameters at the ends of the trim and at the other end of the supply
     elsewhere = []
     for other_code in (0, 15):
-        temps_other, vref_other, _, _, _ = tc.sweep(run_dir, env, other_code, name=f"compare_code{other_code}")
-        elsewhere.append(errors_pct(reference, temps_other, vref_other, other_code, vdd).max())
+        sweep = tc.sweep(run_dir, env, other_code, name=f"compare_code{other_code}")
+        other_error, other_slope = compared(reference, sweep[0], sweep[1], other_code, vdd)
+        elsewhere.append(other_error.max())
+        slopes.append(other_slope)
     supply = other_supply(vdd)
     header = deck.header_at(env["SIGNOFF_HEADER"], supply, float(env["SIGNOFF_TEMP"]), run_dir / "header_supply.spice")
-    temps_other, vref_other, _, _, _ = tc.sweep(run_dir, dict(env, SIGNOFF_HEADER=str(header)), code,
-                                                name="compare_supply")
-    supply_error = errors_pct(reference, temps_other, vref_other, code, supply).max()
+    sweep = tc.sweep(run_dir, dict(env, SIGNOFF_HEADER=str(header)), code, name="compare_supply")
+    supply_error, supply_slope = compared(reference, sweep[0], sweep[1], code, supply)
+    slopes.append(supply_slope)
 
     print(f"code = {code}")
     print(f"error_pct = {error[worst]:.4f}")
     print(f"error_at_c = {temps[worst]:.1f}")
     print(f"error_code0_pct = {elsewhere[0]:.4f}")
     print(f"error_code15_pct = {elsewhere[1]:.4f}")
-    print(f"error_supply_pct = {supply_error:.4f}")
-    print(f"error_elsewhere_pct = {max(*elsewhere, supply_error):.4f}")
+    print(f"error_supply_pct = {supply_error.max():.4f}")
+    print(f"error_elsewhere_pct = {max(*elsewhere, supply_error.max()):.4f}")
+    print(f"tc_error_ppm = {max(slopes):.2f}")
     print(f"weight_error_pct = {reference.legs.weight_error_pct():.3f}")
     for bit, weight in enumerate(reference.legs.trim):
         print(f"weight_bit{bit} = {weight:.4f}")
     print(f"weight_nmos = {reference.legs.nmos():.4f}")
-    print(f"closure_pct = {closure_pct:.3f}")
+    print(f"closure_pct = {closure:.3f}")
     print(f"tc_model_ppm = {reference.box_tc_ppm(code, vdd):.2f}")
     print(f"tc_sim_ppm = {measure.box_tc_ppm(temps, vref):.2f}")
-    print(f"best_code_model = {reference.trim_search(vdd)}")
+    best = reference.trim_search(vdd)
+    print(f"best_code_model = {best}")
+    print(f"trim_excess_ppm = {reference.box_tc_ppm(code, vdd) - reference.box_tc_ppm(best, vdd):.2f}")
     print(f"vref_untrimmed = {reference.vref(27.0, tester.UNTRIMMED_CODE, vdd):.5f}")
 
     # untrimmed error terms at the corner's temperature
     temp_c = float(env["SIGNOFF_TEMP"])
     sensitivity = reference.sensitivities(temp_c, tester.UNTRIMMED_CODE, vdd)
     sensitivity["divider"] = 1.0
-    sigmas = mismatch_sigmas(run(run_dir, mismatch_deck(run_dir, env, core, point)), reference.legs,
-                             tester.UNTRIMMED_CODE, model.kelvin(temp_c))
+    draws = {}
+    for chunk in range(MISMATCH_COPIES // MISMATCH_CHUNK):
+        draws.update(run(run_dir, mismatch_deck(run_dir, env, core, point, chunk)))
+    sigmas = mismatch_sigmas(draws, reference.legs, tester.UNTRIMMED_CODE, model.kelvin(temp_c))
     for name, value in model.error_terms_mv(sensitivity, sigmas).items():
         print(f"sigma_{name}_mv = {value:.3f}")
     print(f"bias_sigma_pct = {sigmas['log_unit'] * 100.0:.2f}")
