@@ -125,7 +125,8 @@ Tester procedure
 
 The tester powers the part at 1.8 V and 27 C. It reads the bias copy through
 TPIN held at 0.9 V, VN through TPIN and VREF at code 8, and VP through TPIN at
-codes 4 and 12. ``algebraicref/tester.py`` fits VP = Vt + sqrt(I/beta) to the
+codes 4 and 12 (``algebraicref/tester.py`` holds the sequence). The model's
+trim search (``algebraicref/model.py``) fits VP = Vt + sqrt(I/beta) to the
 two VP readings and predicts the output slope at 32.5 C for every code. The
 NMOS overdrive follows the bias generator's resistor ratio, so the NMOS slope
 is taken at its typical value. The procedure returns the code whose predicted

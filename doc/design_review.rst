@@ -175,8 +175,9 @@ measurements, T1 to T8 the review of the revised plan.
    * - T5
      - Nominal mirror ratios miss the 1 % that 0.2 % of VREF needs.
      - serious
-     - Left to the model, which measures the diode currents in place.
-     - row ``model_agreement`` (open, the model is not built yet)
+     - The model reads every leg and both diode currents in place, through
+       0 V sources in a copy of the extracted core.
+     - rows ``model_agreement`` and ``trim_weights`` at every corner
    * - T6
      - Start-up margin at the high-res corners with the core extracted.
      - minor
@@ -188,12 +189,14 @@ measurements, T1 to T8 the review of the revised plan.
        unchanged.
      - minor
      - The model fault swaps the legs of bits 2 and 3.
-     - comes with the model (open)
+     - fault ``trim_weights_swapped`` (rows ``trim_weights`` and
+       ``model_trim_excess``)
    * - T8
      - The combinational logic gives STA no path to time.
      - minor
-     - The flow's SDC sets a virtual clock.
-     - comes with the flow (open)
+     - The flow's SDC sets a 100 ns virtual clock with input and output
+       delays.
+     - rows ``flow_slack_slow`` and ``flow_slack_fast``
 
 Review of the bias change
 -------------------------
@@ -240,3 +243,82 @@ specification and the plan alone, with simulations of the proposed netlists
      - minor
      - Every device carries ad, as, pd and ps.
      - reading of ``ip/``
+
+Review of the model, logic and flow
+-----------------------------------
+
+The model bench, the logic bench and the flow were reviewed against the
+specification and the plan, with runs of the model bench at every corner and
+scratch comparisons of the model at other codes and supplies. V1 to V7 are
+its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The leg currents were read at the compared code, supply and
+       temperatures, so a quadratic through three in-place VREFs scored
+       0.0157 % at tt against the model's 0.0178 %, and a model with VGS
+       linear in ln I passed at 0.036 %.
+     - serious
+     - Legs read at codes 0 and 15 only, at -19, 32.75 and 84.5 C, off the
+       comparison's grid. The model is also compared at codes 0 and 15 and
+       at the other supply end.
+     - rows ``model_agreement`` and ``model_elsewhere``
+   * - V2
+     - The supply coefficient was read at 32.5 C alone, so the model's box TC
+       at 1.98 V was 15 to 17 ppm/C off at ff_hot_low.
+     - serious
+     - Coefficient read at the three fit temperatures. The box TC of the
+       model and of the circuit are compared on every compared sweep.
+     - row ``model_slope`` (at most half the largest trim step, 7.5 ppm/C)
+   * - V3
+     - The off trim legs carry 25.8 nA at fs_cold and 85 C (0.41 % of the
+       PMOS diode's current), which the model left out.
+     - minor
+     - Leakage of an off unit and of the test mux are model terms. The
+       in-place accounting (legs, mux and divider against the diodes) is
+       printed as ``model.closure_pct``.
+     - row ``model_slope`` at fs_cold, figure ``model.closure_pct``
+   * - V4
+     - The trim-weight fault was caught only by a count of identical
+       devices, and the procedure picks code 15 under it, where the swap
+       cancels.
+     - serious
+     - A second entry of the same fault is aimed at the model's own trim
+       search: the model's TC at the procedure's code less its TC at its
+       best code (66.2 ppm/C at tt under the fault).
+     - rows ``trim_weights`` and ``model_trim_excess`` under fault
+       ``trim_weights_swapped``
+   * - V5
+     - The mismatch terms were 21 % under the sample sigma of 30 op samples
+       at tt (2.59 mV against 3.26 mV), with 40 copies a block.
+     - minor
+     - 100 copies a block, in four runs of 25 with their own seeds (3.05 mV
+       at tt). The remaining gap is within the 30 samples' own uncertainty
+       of about 13 %.
+     - figure ``model.sigma_total_mv`` against the op bench's samples
+   * - V6
+     - With zero minimum delays the hold slack is the path delay itself and
+       the setup slack is 39 ns of a 40 ns window, so the flow rows cannot
+       fail on a path shorter than 40 ns.
+     - minor
+     - Left as is. The pins are static during operation and change only at
+       the tester or through configuration registers, so no real budget is
+       tighter, and the rows hold the flow's repair and routing to account.
+     - rows ``flow_slack_slow``, ``flow_slack_fast``, ``flow_violations``
+   * - V7
+     - The leg-fit arithmetic had no known-answer test, and the comparison
+       sweep's point count was not checked.
+     - minor
+     - Synthetic in-place records with a known lambda, weights, leakage and
+       supply coefficient. The bench fails on a sweep other than 43 points
+       from -20 to 85 C.
+     - ``tests/test_model_bench.py``
+

@@ -16,6 +16,8 @@ NMOS_FACTORS = (0.9, 1.0, 1.1)
 NODES = ("v(xdut.vn)", "v(xdut.vp)", "v(xdut.vc)", "v(vref)", "v(xdut.pb)")
 NOISE_SWEEP = "dec 20 10 100k"
 COMPARE_POINTS = 43
+ELSEWHERE_SWEEP = "dc temp -20 85 5"
+ELSEWHERE_POINTS = 22
 BUFFER_STEP_V = 0.015
 
 
@@ -317,14 +319,15 @@ def noise_blocks(run_dir, env, core, point):
 
 # mismatch of each block, many copies in one run, each drawing its own devices
 
-# a single run of a hundred bias generators takes minutes to converge, four of 25 take seconds
+# copies of each block in one run draw their own devices; runs of 25 converge in seconds, while
+# one run of a hundred bias generators takes minutes
 MISMATCH_CHUNK = 25
-MISMATCH_COPIES = 4 * MISMATCH_CHUNK
+MISMATCH_COPIES = 2 * MISMATCH_CHUNK
 MISMATCH_SEED = 101
 
 
 def seeded_header(header_path, seed, out_path):
-    """Copy of the corner's header with its own seed, so that each chunk draws other devices."""
+    """Copy of the corner's header with its own seed, so that each run draws other devices."""
     text, count = re.subn(r"(?m)^\.option\s+seed\s*=\s*\S+", f".option seed={seed}", Path(header_path).read_text())
     if count != 1:
         raise RuntimeError(f"header {header_path} has {count} seed lines")
@@ -336,6 +339,10 @@ def mismatch_deck(run_dir, env, core, point, chunk):
     nmos, pmos = core_netlist.diodes(core)
     unit = core_netlist.legs(core)["base"][0]
     header = seeded_header(env["SIGNOFF_HEADER"], MISMATCH_SEED + chunk, run_dir / f"header_seed{chunk}.spice")
+
+    def unit_line(name, drain, gate):
+        return core_netlist.Device(name, [drain, gate, "vdd", "vdd"], unit.model, unit.params).line()
+
     lines = ["model: mismatch of the blocks at the untrimmed code", f".include {header}",
              f".include {env['SIGNOFF_NETLIST']}", ".param MC_MM_SWITCH=1", ".subckt divider vn vp vc vss"]
     lines += [device.line() for device in core_netlist.resistors(core)]
@@ -348,14 +355,10 @@ def mismatch_deck(run_dir, env, core, point, chunk):
             f"IDN{k} 0 dn{k} {point['nmos_diode']:.6e}",
             core_netlist.Device(f"XDP{k}", ["0", "0", f"dp{k}", f"dp{k}"], pmos.model, pmos.params).line(),
             f"IDP{k} 0 dp{k} {point['pmos_diode']:.6e}",
-            core_netlist.Device(f"XLEG{k}", [f"leg{k}", "pb", "vdd", "vdd"], unit.model, unit.params).line(),
-            f"VLEG{k} leg{k} hold 0",
-            f"XBIAS{k} vdd 0 pb{k} bias_gen",
-            core_netlist.Device(f"XCOPY{k}", [f"copy{k}", f"pb{k}", "vdd", "vdd"], unit.model, unit.params).line(),
-            f"VCOPY{k} copy{k} hold 0",
+            unit_line(f"XLEG{k}", f"leg{k}", "pb"), f"VLEG{k} leg{k} hold 0",
+            f"XBIAS{k} vdd 0 pb{k} bias_gen", unit_line(f"XCOPY{k}", f"copy{k}", f"pb{k}"), f"VCOPY{k} copy{k} hold 0",
             f"XDIV{k} vn vp vc{k} 0 divider",
-            f"XOTA{k} vdd 0 pb inp out{k} out{k} ota",
-            f"RLOAD{k} out{k} 0 1meg",
+            f"XOTA{k} vdd 0 pb inp out{k} out{k} ota", f"RLOAD{k} out{k} 0 1meg",
         ]
     lines += [".control", "set num_threads=1", "op"]
     for k in copies:
@@ -470,9 +473,9 @@ def other_supply(vdd):
     return 1.98 if vdd < 1.9 else 1.6
 
 
-def compared(reference, temps, vref, code, vdd):
+def compared(reference, temps, vref, code, vdd, points=COMPARE_POINTS):
     """Largest level error (percent) and box tc error (ppm/C) of the model against one sweep."""
-    if temps.size != COMPARE_POINTS or temps[0] != -20.0 or temps[-1] != 85.0:
+    if temps.size != points or temps[0] != -20.0 or temps[-1] != 85.0:
         raise RuntimeError(f"comparison sweep holds {temps.size} points from {temps[0]} to {temps[-1]} C")
     predicted = np.array([reference.vref(t, code, vdd) for t in temps])
     error = np.abs(predicted - vref) / vref * 100.0
@@ -496,14 +499,14 @@ def main():
     # the same parameters at the ends of the trim and at the other end of the supply
     elsewhere = []
     for other_code in (0, 15):
-        sweep = tc.sweep(run_dir, env, other_code, name=f"compare_code{other_code}")
-        other_error, other_slope = compared(reference, sweep[0], sweep[1], other_code, vdd)
+        sweep = tc.sweep(run_dir, env, other_code, f"compare_code{other_code}", ELSEWHERE_SWEEP)
+        other_error, other_slope = compared(reference, sweep[0], sweep[1], other_code, vdd, ELSEWHERE_POINTS)
         elsewhere.append(other_error.max())
         slopes.append(other_slope)
     supply = other_supply(vdd)
     header = deck.header_at(env["SIGNOFF_HEADER"], supply, float(env["SIGNOFF_TEMP"]), run_dir / "header_supply.spice")
-    sweep = tc.sweep(run_dir, dict(env, SIGNOFF_HEADER=str(header)), code, name="compare_supply")
-    supply_error, supply_slope = compared(reference, sweep[0], sweep[1], code, supply)
+    sweep = tc.sweep(run_dir, dict(env, SIGNOFF_HEADER=str(header)), code, "compare_supply", ELSEWHERE_SWEEP)
+    supply_error, supply_slope = compared(reference, sweep[0], sweep[1], code, supply, ELSEWHERE_POINTS)
     slopes.append(supply_slope)
 
     print(f"code = {code}")

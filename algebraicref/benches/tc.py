@@ -42,13 +42,13 @@ def readings_deck(run_dir, env):
     return path
 
 
-def sweep_deck(run_dir, env, code, name="sweep"):
+def sweep_deck(run_dir, env, code, name="sweep", analysis=SWEEP):
     lines = [f"tc sweep at code {code}"]
     lines += deck.top_lines(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code)
     lines += [
         ".control",
         "set num_threads=1",
-        SWEEP,
+        analysis,
         f"wrdata {name}.txt v(vref) v(xdut.vn) v(xdut.vp) v(xdut.vc)",
         ".endc",
         ".end",
@@ -68,8 +68,8 @@ def take_readings(run_dir, env):
         raise RuntimeError(f"readings deck printed no {missing}") from None
 
 
-def sweep(run_dir, env, code, name="sweep"):
-    path = sweep_deck(run_dir, env, code, name)
+def sweep(run_dir, env, code, name="sweep", analysis=SWEEP):
+    path = sweep_deck(run_dir, env, code, name, analysis)
     deck.run_ngspice(path, run_dir / f"{name}.log")
     temps, (vref, vn, vp, vc) = measure.read_wrdata(run_dir / f"{name}.txt")
     return temps, vref, vn, vp, vc
