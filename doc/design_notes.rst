@@ -2,7 +2,7 @@ Design notes
 ============
 
 Figures in this file come from ``signoff run signoff/algebraicref.toml`` of
-commit 0439161 with the core extracted from its layout (capacitance only) and
+commit 96a5c49 with the core extracted from its layout (capacitance only) and
 the other blocks as schematics, unless a paragraph names another run. DC
 figures are the same on the schematic, because the extraction adds
 capacitance only.
@@ -113,7 +113,7 @@ Corner             VN (V)  VP (V)  Untrimmed  Code 0  Code 15  Largest  Leg
 =================  ======  ======  =========  ======  =======  =======  ======
 tt                 1.0394  1.2756  6.2        -95.0   72.5     15.1     0.371
 ss_cold            1.0170  1.3099  -17.5      -116.5  47.3     14.8     0.167
-ff_hot             1.0787  1.2333  28.9       -73.6   96.2     15.3     0.555
+ff_hot             1.0787  1.2333  28.9       -73.6   96.2     15.3     0.556
 sf_cold            0.9636  1.3624  4.2        -97.8   71.5     15.2     0.110
 fs_cold            1.0283  1.2582  -8.1       -110.3  57.9     15.3     0.205
 ss_cold_res_low    1.0359  1.3233  14.0       -85.1   79.0     14.8     0.149
@@ -160,21 +160,20 @@ The untrimmed VREF and its 3-sigma over 30 samples:
 Corner             VREF (V)  3-sigma (V)          Line reg.    PSRR
                                                   (%/V)        (dB)
 =================  ========  ===================  ===========  ======
-tt                 0.5503    0.5384 to 0.5626     1.05         39.9
-ss_cold            0.5537    0.5413 to 0.5664     1.12         38.1
-ff_hot             0.5488    0.5371 to 0.5607     0.99         39.3
-sf_cold            0.5545    0.5423 to 0.5671     1.11         38.9
-fs_cold            0.5435    0.5319 to 0.5553     1.00         39.5
-ss_cold_res_low    0.5613    0.5491 to 0.5737     1.17         38.4
-ff_hot_low         0.5367    0.5247 to 0.5489     0.95         39.4
+tt                 0.5503    0.5404 to 0.5600     1.05         39.9
+ss_cold            0.5537    0.5433 to 0.5639     1.12         38.1
+ff_hot             0.5488    0.5392 to 0.5581     0.99         39.3
+sf_cold            0.5545    0.5442 to 0.5645     1.11         38.9
+fs_cold            0.5435    0.5339 to 0.5527     1.00         39.5
+ss_cold_res_low    0.5613    0.5512 to 0.5711     1.17         38.4
+ff_hot_low         0.5367    0.5267 to 0.5465     0.95         39.4
 =================  ========  ===================  ===========  ======
 
 The stretch row of the untrimmed 3-sigma at every corner misses at
-ff_hot_low (0.5247 V, 3.3 mV low) and ss_cold_res_low (0.5737 V, 1.7 mV
-high). The same circuit drawn with the legs in one row gave a 3-sigma of
-0.5275 to 0.5703 V at those two corners, because the extracted devices draw
-other mismatch values for the same seeds, so 30 samples fix the sigma to
-about 13 %. The budget below splits the sigma at ss_cold by
+ff_hot_low (0.5267 V, 1.3 mV low). The run of 0439161, whose circuit differs
+only in the control logic's netlist, gave 0.5247 V there and 0.5737 V at
+ss_cold_res_low, because a netlist with other devices draws other mismatch
+values for the same seeds, so 30 samples fix the sigma to about 13 %. The budget below splits the sigma at ss_cold by
 contributor (``make budget``: schematic, 30 samples, ``benches/budget.sp``
 and ``scripts/mismatch_budget.py``). The diodes' voltages are regressed on
 the logarithm of their own currents, and each current is split into the bias
@@ -250,6 +249,114 @@ row in about 12 s. The extracted core lowers the worst PSRR from 39.7 dB to
 
 .. image:: ztc_core_layout.png
 
+Model
+-----
+
+``algebraicref/model.py`` writes the reference as its equations. Each diode
+is VGS = Vth(T) + sqrt(I/beta(T)), with Vth quadratic in temperature and beta
+a power of T with a curvature term. A unit leg carries I_u(T) (1 + lambda(T)
+VSD), where I_u follows the bias law, a power of T with a curvature term and
+a supply coefficient that is itself a law in temperature. The NMOS branch is
+w_N(T) units, the PMOS branch ten units plus the measured weights of the
+trim bits that are on, and each unit left off adds its leakage. The test mux,
+switched off, adds its own leakage into VN and VP. The divider gives VC as
+the conductance-weighted sum of VN and VP and draws (VN - VC)/R1 and
+(VP - VC)/R2, and the buffer adds its offset and its tracking error. The
+model solves the two branches against the divider's draw by fixed-point
+passes.
+
+The ``model`` bench fits every parameter at each corner from runs of that
+corner alone, through the corner's header and netlist:
+
+* a copy of the extracted core with a 0 V source in series with every leg and
+  each diode, in the whole circuit at codes 0 and 15 and at -19, 32.75 and
+  84.5 C, and again at code 15 at the other end of the supply. Lambda comes
+  from the base legs at the two codes, whose gates see the same pb, the trim
+  weights from the legs at code 15, the leakage from the off legs at code 0;
+* each diode at three currents at each of those temperatures (the NMOS diode
+  within 10 % of its own current, the PMOS diode across the trim's range);
+* the divider's resistors with VN and VP forced, the buffer with its input
+  forced at two levels, and the test mux switched off with VN and VP forced.
+
+None of the fit temperatures lies on the comparison's 2.5 C grid and no run
+is at the procedure's code, so every compared point is out of sample. The
+bench then runs the tester's readings, picks the code with the model's trim
+search and compares the model with the whole circuit from -20 C to 85 C at
+that code (``model.error_pct``, locked row ``model_agreement``), at codes 0
+and 15 and at the other supply end (``model_elsewhere``), and compares the
+box TC of each (``model_slope``, half the largest trim step). It prints the
+trim weights measured in place (``trim_weights``, 1 % of a leg being what
+0.2 % of VREF allows) and the model's own TC at the procedure's code less
+its TC at its own best code (``model_trim_excess``).
+
+=================  =====  =========  ============  ========  ========  =========
+Corner             Code   Error (%)  Elsewhere     Slope     Weights   Trim
+                                     (%)           (ppm/C)   (%)       excess
+                                                                       (ppm/C)
+=================  =====  =========  ============  ========  ========  =========
+tt                 7      0.019      0.022         0.59      0.000     2.18
+ss_cold            9      0.021      0.050         0.85      0.000     5.38
+ff_hot             6      0.013      0.077         1.34      0.000     0.00
+sf_cold            7      0.025      0.095         1.81      0.000     4.55
+fs_cold            8      0.038      0.045         2.49      0.000     6.89
+ss_cold_res_low    7      0.025      0.065         0.86      0.000     0.00
+ff_hot_low         8      0.021      0.046         0.60      0.000     9.65
+=================  =====  =========  ============  ========  ========  =========
+
+The weights are exact because the trim legs are the same unit device at the
+same VSD, so the row bounds the design against a wrong count or wiring. With
+the legs of bits 2 and 3 swapped in the schematic and in the layout script
+(the ``trim_weights_swapped`` fault, whose core still passes LVS), the
+weights read 8 and 4, the procedure picks code 15 at tt and the model finds
+66.2 ppm/C of trim excess there, so both rows fail.
+
+The noise model takes the blocks' own .noise runs at the untrimmed code and
+the corner's temperature: the bias generator under its real pb load, read
+through one unit leg and split into the part common to every leg and a leg's
+own part; each diode under a noiseless current; the divider with its
+capacitance and the buffer's input on VC; and the buffer with its input
+held. It combines them through the model's node conductances and the
+transfer functions to VC and VREF of the same runs, the pb part adding in
+amplitude over all legs. It is within 0.2 % to 3.6 % of the whole circuit's
+.noise (row ``noise_model``, 20 %), with the bias generator's flicker noise
+the largest part (67 of 79 uVrms at tt).
+
+The error terms of the untrimmed output are the model's sensitivities times
+the one-sigma spread of each block, read from 50 copies of each block in two
+runs with seeds of their own. The root sum is 3.28 to 3.61 mV over the
+corners against 3.13 to 3.43 mV over the op bench's 30 samples of each
+corner, with the bias current (2.2 to 3.6 % sigma) the largest term. The
+process term is the spread of the model's untrimmed VREF over the corners
+(0.5373 V at ff_hot_low to 0.5618 V at ss_cold_res_low), and the passives
+enter through the bias current's sensitivity of 85 to 125 mV per e-fold.
+
+Control logic and flow
+----------------------
+
+``rtl/ctrl.sv`` passes TRIM to the trim switches and decodes TSEL into the
+three transmission gates of the test mux, each with its complement.
+``tb/ctrl_tb.sv`` drives all 64 words and compares every output with a
+decode table of its own, and ``tb/ctrl_reset_tb.sv`` starts with every input
+unknown and fails on any unknown or floating output after a legal word. The
+``logic`` bench runs both in Icarus on the RTL and on ``ip/ctrl.spice`` read
+back as kit cells, with 0 failures and 0 unknown outputs. With VN and VP
+swapped in the decode (fault ``logic_select``) 32 words fail.
+
+``flow/run.sh`` takes the RTL through the stock OpenROAD flow on sky130hd
+with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries,
+the kit's fastest view being at 1.95 V. The SDC sets a 100 ns virtual clock
+with 30 ns input and output delays, flop-driven inputs, 20 fF output loads
+and a 5 % derate. The die is fixed at 80 um square with a 60 um core,
+because a core sized by utilisation leaves no room for the met4 straps. The
+routed block holds 30 cells, 20 of them port buffers. The ``flow`` bench runs
+the flow in its own folder, times the routed design one corner at a time
+and prints the worst slack at each: 0.463 ns (slow) and 0.171 ns (fast),
+both hold with zero minimum delays, against setup slacks of 39.0 ns and
+39.7 ns, with no routing, antenna or DRC violation. The pins are static in
+use, so these rows mainly hold the flow's repair and routing to account.
+``ip/ctrl.spice`` is typed out from the routed netlist by
+``scripts/ctrl_spice.py``, leaving out the cells with supply pins only.
+
 Bench run times
 ---------------
 
@@ -259,19 +366,23 @@ from its deck to the last write of its log (``scripts/run_summary.py``):
 =========  ====  ===============
 Bench      Runs  Longest run (s)
 =========  ====  ===============
-op         217   8.2
-startup    70    9.8
-tc         21    12.2
-trim       7     123.9
-code       70    3.0
-headroom   70    1.1
-testpin    7     10.2
-linereg    7     1.1
-psrr       7     1.4
+op         217   9.2
+startup    70    11.4
+tc         21    13.9
+trim       7     144.0
+model      7     65.9
+loads      7     72.0
+flow       1     50.2
+code       70    2.6
+headroom   70    1.5
+testpin    7     13.7
+linereg    7     9.2
+psrr       7     1.8
 stability  7     1.4
 noise      7     1.0
-bias       7     1.1
-buffer     7     0.8
+bias       7     0.9
+buffer     7     0.9
+logic      1     0.4
 =========  ====  ===============
 
-The whole run took 6 minutes 47 seconds on 8 cores, the faults 7 seconds.
+The whole run took 17 minutes 16 seconds on 8 cores (89 minutes of CPU), of which the faults took 7 minutes 8 seconds. The two entries of the trim-weight fault rerun the model bench at every corner, and the linereg figure includes the deck's added supply sweep for the datasheet.

@@ -18,26 +18,37 @@ AlgebraicRef is an all-MOS 0.55 V voltage reference IP on SKY130 for a wearable 
 
 ## Results
 
-The figures below come from a whole `signoff run signoff/algebraicref.toml` of commit 0439161, with the core (ztc_core) extracted from its layout and the other blocks as schematics, at the five corners of the specification and two crossings (ss_cold_res_low: ss, 1.6 V, -20 C, res and cap low; ff_hot_low: ff, 1.6 V, 85 C, res and cap high). Rows whose figure is a DC value are the same on the schematic. The verdict of that run is SIGNOFF OPEN: `signoff/pending` lists the rows not built yet and the line regulation row, which is unmet after three attempts.
+The figures below come from a whole `signoff run signoff/algebraicref.toml` of commit 96a5c49, with the core (ztc_core) extracted from its layout and the other blocks as schematics, at the five corners of the specification and two crossings (ss_cold_res_low: ss, 1.6 V, -20 C, res and cap low; ff_hot_low: ff, 1.6 V, 85 C, res and cap high). Rows whose figure is a DC value are the same on the schematic. The verdict of that run is SIGNOFF OPEN: the line regulation row, unmet after three attempts, and the stretch row of the untrimmed spread at every corner are the rows that miss, both listed in `signoff/pending`. All five planted faults were caught. The datasheet (`doc/datasheet.rst`) is written from the same run.
 
-| Row | Limit | Worst | Where | Core |
+| Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Temperature coefficient after the one-point trim (box, -20 to 85 C) | at most 150 ppm/C | 15.2 ppm/C | ff_hot_low, 1.6 V | extracted |
-| Untrimmed output, 3-sigma of 30 mismatch samples | 0.528 to 0.572 V | 0.5413 to 0.5664 V | ss_cold | extracted |
-| Start-up after a 10 us ramp, to 1% | at most 50 us | 39.8 us | ss_cold, 10 samples a corner | extracted |
-| PSRR at 10 kHz | at least 26 dB | 38.1 dB | ss_cold | extracted (39.7 dB on the schematic) |
-| Supply current | at most 40 uA | 18.4 uA | tt | extracted |
-| Test pin error 100 us after select, 85 C | at most 1 mV | 0.016 mV | fs_cold | extracted |
-| VREF untrimmed | 0.5445 to 0.5555 V | 0.5503 V | tt | extracted |
-| VREF untrimmed, every corner and crossing | 0.528 to 0.572 V | 0.5367 to 0.5613 V | ff_hot_low, ss_cold_res_low | extracted |
-| Buffer phase margin | at least 55 deg | 64.4 deg | ss_cold_res_low | extracted |
-| Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uVrms | 84.3 uVrms | ff_hot | extracted |
-| Line regulation, 1.6 to 1.98 V at 27 C (project row) | at most 1 %/V | 1.17 %/V, unmet | ss_cold_res_low | extracted |
-| Trim code over 10 mismatch samples (project row) | 1 to 14 | 5 to 10 | ff_hot, ss_cold | extracted |
-| Untrimmed 3-sigma, every corner (project stretch row) | 0.528 to 0.572 V | 0.5247 V low, 0.5737 V high, unmet | ff_hot_low, ss_cold_res_low | extracted |
-| Model against transistors | at most 0.2% | not built | | |
+| Temperature coefficient after the one-point trim (box, -20 to 85 C) | at most 150 ppm/C | 15.2 ppm/C | ff_hot_low, 1.6 V | extracted core |
+| Untrimmed output, 3-sigma of 30 mismatch samples | 0.528 to 0.572 V | 0.5433 to 0.5639 V | ss_cold | extracted core |
+| Start-up after a 10 us ramp, to 1% | at most 50 us | 39.9 us | ss_cold, 10 samples a corner | extracted core |
+| PSRR at 10 kHz | at least 26 dB | 38.1 dB | ss_cold | extracted core |
+| Supply current | at most 40 uA | 18.4 uA | tt | extracted core |
+| Test pin error 100 us after select, 85 C | at most 1 mV | 0.021 mV | ff_hot | extracted core |
+| Model against transistors | at most 0.2 % | 0.038 % | fs_cold | model and extracted core |
+| Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uVrms | 84.3 uVrms | ff_hot | extracted core |
+| VREF untrimmed | 0.5445 to 0.5555 V | 0.5503 V | tt | extracted core |
+| VREF untrimmed, every corner and crossing | 0.528 to 0.572 V | 0.5367 to 0.5613 V | ff_hot_low, ss_cold_res_low | extracted core |
+| Buffer phase margin | at least 55 deg | 64.4 deg | ss_cold_res_low | extracted core |
+| Control logic bench, 64 words | 0 failures | 0 | once | RTL and routed netlist |
+| Reset test in Icarus | 0 unknown outputs | 0 | once | RTL and routed netlist |
+| Flow slack, slow and fast corners, 5% derate | at least 0 ns | 0.463 ns and 0.171 ns | hold | routed logic |
+| Flow routing and DRC violations | 0 | 0 | once | routed logic |
+| Line regulation, 1.6 to 1.98 V at 27 C (project row) | at most 1 %/V | 1.17 %/V, unmet | ss_cold_res_low | extracted core |
+| Trim code over 10 mismatch samples (project row) | 1 to 14 | 5 to 10 | ff_hot, ss_cold | extracted core |
+| Trim prediction excess (project row) | at most 30 ppm/C | 10.5 ppm/C | ff_hot_low | extracted core |
+| Model at codes 0 and 15 and the other supply (project row) | at most 0.2 % | 0.095 % | sf_cold | model and extracted core |
+| Model slope against transistors (project row) | at most 7.5 ppm/C | 2.49 ppm/C | fs_cold | model and extracted core |
+| Trim weights in place (project row) | at most 1 % | 0.000 % | every corner | extracted core |
+| Model's own trim excess (project row) | at most 30 ppm/C | 9.65 ppm/C | ff_hot_low | model |
+| Model noise against .noise (project row) | at most 20 % | 3.6 % | ss_cold_res_low | model and extracted core |
+| Buffer phase margin over the rated load (project row) | at least 55 deg | 64.4 deg | ss_cold_res_low | extracted core |
+| Untrimmed 3-sigma, every corner (project stretch row) | 0.528 to 0.572 V | 0.5267 V low, unmet | ff_hot_low | extracted core |
 
-The core alone (`signoff run signoff/core.toml` of the same commit) passes DRC, LVS and its row on the extracted layout: VC at the untrimmed code 0.5436 to 0.5546 V over the five corners, in 32,603 um^2.
+The core alone (`signoff run signoff/core.toml` of commit 0439161, whose core and layout script are unchanged since) passes DRC, LVS and its row on the extracted layout: VC at the untrimmed code 0.5436 to 0.5546 V over the five corners, in 32,603 um^2.
 
 ![ztc_core layout](doc/ztc_core_layout.png)
 
@@ -45,12 +56,12 @@ Drawn by `make layout-png` from the GDS that `make layout` builds.
 
 ## Use
 
-Two commands do all the set-up on a fresh machine of this project's kind (SKY130 under `PDK_ROOT`, ngspice, Yosys and `signoff` installed):
+Two commands do all the set-up on a fresh machine of this project's kind (SKY130 under `PDK_ROOT`, the OpenROAD flow under `FLOW_HOME`, ngspice, Yosys, Magic, Netgen, KLayout, OpenROAD and `signoff` installed; Icarus Verilog and the Python packages are installed by CI):
 
     make typical      # the whole reference at tt: VREF, supply current, TC after the trim at 1.8 V
-    bash .ci/run      # installs what the tests use, rebuilds ip/ctrl.spice, runs signoff and pytest
+    bash .ci/run      # installs what the tests use, runs the flow, draws the core, runs signoff and pytest
 
-`make sweeps` prints the flat points of both diodes under the bias generator's own current law, `make layout` draws the core into `build/layout/` and `make budget` splits the untrimmed spread at ss_cold by contributor.
+`make sweeps` prints the flat points of both diodes under the bias generator's own current law, `make layout` draws the core into `build/layout/`, `make flow` takes the control logic through the OpenROAD flow into `build/flow/`, `make budget` splits the untrimmed spread at ss_cold by contributor, and `make plots RUN=<commit>` draws the datasheet's curves from the records of the last `signoff run`.
 
 ## Sign-off
 
@@ -62,9 +73,11 @@ The project needs the `signoff` command, which judges every row of `signoff/alge
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and the top level `algebraicref.spice` |
 | `layout/` | `ztc_core.tcl`, the Magic script that draws the core |
-| `rtl/` | `ctrl.sv`, mapped onto sky130_fd_sc_hd cells by `scripts/ctrl_spice.py` into `ip/ctrl.spice` (generated) |
+| `rtl/` | `ctrl.sv`, taken through the stock sky130hd flow (`flow/`, `make flow`) and typed out from the routed netlist by `scripts/ctrl_spice.py` into `ip/ctrl.spice` (generated) |
+| `tb/` | the control logic's self-checking testbench and its reset test, run in Icarus by the logic bench |
+| `flow/` | the OpenROAD flow's configuration, SDC and run script for the control logic |
 | `benches/` | ngspice decks of the rows |
-| `algebraicref/` | tester procedure, measurement helpers and the command benches |
+| `algebraicref/` | the model and its trim search, the tester sequence, measurement helpers and the command benches |
 | `signoff/` | configuration, locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults |
-| `doc/` | design notes, design review, design failures and the core's layout plot |
+| `doc/` | datasheet and its curves, design notes, design review, design failures and the core's layout plot |
