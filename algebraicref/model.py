@@ -200,6 +200,8 @@ class Buffer:
     def offset(self, temp_k, vc=0.0):
         dt = temp_k - T0_K
         return polynomial(self.offset_law, dt) + polynomial(self.tracking_law, dt) * vc
+
+
 def fit_buffer(temps_k, inputs_low, outputs_low, inputs_high, outputs_high):
     """From VREF - VC at two input levels at each temperature."""
     inputs_low, outputs_low, inputs_high, outputs_high = (
@@ -250,7 +252,7 @@ class Legs:
     base: float = BASE_UNITS
     trim: tuple = TRIM_UNITS
     lambda_law: tuple = (0.0, 0.0, 0.0)         # lambda(T) in 1/V, quadratic in dT
-    leak_law: tuple = ()                        # ln of an off unit's current, quadratic in dT
+    leak: Leakage = field(default_factory=Leakage)   # one unit left off
 
     def nmos(self, temp_k=T0_K):
         return polynomial(self.nmos_law, temp_k - T0_K)
@@ -259,7 +261,7 @@ class Legs:
         return 1.0 + polynomial(self.lambda_law, temp_k - T0_K) * vsd
 
     def leakage(self, temp_k):
-        return math.exp(polynomial(self.leak_law, temp_k - T0_K)) if self.leak_law else 0.0
+        return self.leak.current(temp_k)
 
     def pmos(self, code):
         if code not in CODES:

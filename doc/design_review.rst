@@ -249,8 +249,9 @@ Review of the model, logic and flow
 
 The model bench, the logic bench and the flow were reviewed against the
 specification and the plan, with runs of the model bench at every corner and
-scratch comparisons of the model at other codes and supplies. V1 to V7 are
-its findings.
+scratch comparisons of the model at other codes and supplies, all on the
+extracted core, of the working tree between 988c1ef and b88f43f. V1 to V7 are
+its findings, with the figures of those runs.
 
 .. list-table::
    :header-rows: 1

@@ -150,7 +150,8 @@ Model error from a constant NMOS leg ratio
     against the base legs' moved from 4.05 to 4.01 units across temperature,
     because the NMOS legs sit at VSD 0.64 V and the PMOS legs at 0.25 V,
     close to the knee. VN was off by 2.8 mV at 85 C and model.error_pct was
-    0.116 % (``signoff sim`` of the model bench at each corner). The model
+    0.116 % (``signoff sim`` of the model bench at each corner, extracted
+    core). The model
     now carries the legs' channel-length modulation, read from the base legs
     at codes 0 and 15, and the NMOS ratio as a law in temperature (0.018 to
     0.025 % at every corner).
@@ -160,7 +161,8 @@ Model compared at its own fit points
     code, supply and temperatures that it was then compared at. A plain
     quadratic through the three in-place VREFs scored as well as the model,
     and a model with a wrong diode law passed the row (the review of the
-    model, V1). The leg currents are now read at codes 0 and 15 only, at
+    model, V1, from its runs of the model bench on the extracted core). The
+    leg currents are now read at codes 0 and 15 only, at
     -19, 32.75 and 84.5 C, off the comparison's 2.5 C grid, and a row of the
     project's own compares the model at codes 0 and 15 and at the other end
     of the supply as well.
@@ -168,15 +170,15 @@ Model compared at its own fit points
 Model slope off at the other supply end
     The bias current's supply coefficient was read at one temperature. In
     the circuit, VREF(1.98 V) less VREF(1.6 V) is 1.80 mV at -20 C and
-    2.66 mV at 85 C (ff_hot_low, code 8), so the model's box TC at 1.98 V was
-    15 to 17 ppm/C off there (the review, V2). The coefficient is now read
+    2.66 mV at 85 C (ff_hot_low, code 8, extracted core), so the model's box
+    TC at 1.98 V was 15 to 17 ppm/C off there (the review, V2). The coefficient is now read
     at the three fit temperatures and carried as a law in temperature.
 
 Leakage at fs_cold, 85 C
     With fast PMOS at 85 C the off trim legs carry 3.6 nA a unit and the
     test mux, switched off, pushes about 1.8 nA into each of VN and VP. The
     model without them was 0.084 % off at code 0 and its slope 7.6 ppm/C
-    off. Both leakages are now model terms, each read from a block run and
+    off (``signoff sim`` of the model bench at fs_cold, extracted core). Both leakages are now model terms, each read from a block run and
     fitted as an exponential in temperature. The buffer's output also
     tracks its input with a small gain error that grows hot (0.25 mV at
     80 C over a 15 mV shift of VC), so the buffer is read at two input
@@ -184,7 +186,8 @@ Leakage at fs_cold, 85 C
 
 Mismatch run of the bias generator
     One ngspice run of 100 bias generators, each drawing its own devices,
-    took 2 minutes 18 seconds to converge, against about 10 seconds for 25.
+    took 2 minutes 18 seconds to converge, against about 10 seconds for 25
+    (the model bench at tt, schematic bias generator).
     The model bench runs four chunks of 25, each from a copy of the corner's
     header with its own seed, because a later seed line in the deck does not
     change the draws.

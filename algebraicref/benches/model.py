@@ -87,13 +87,27 @@ def fit_legs(temps_k, vdd, other_vdd, none, every, supply):
 
     # an off unit's leakage, read from the trim legs at code 0
     leak = sum(at_none[f"bit{bit}"] for bit in range(4)) / sum(model.TRIM_UNITS)
-    leak_law = model.quadratic_through(dt, np.log(leak)) if np.all(leak > 0) else ()
-    legs = model.Legs(nmos_law, model.BASE_UNITS, trim, lambda_law, leak_law)
+    legs = model.Legs(nmos_law, model.BASE_UNITS, trim, lambda_law, model.fit_leakage(temps_k, leak))
 
     # supply coefficient of the bias alone, the legs' own vsd taken out
     unit_other = at_supply["base"] / model.BASE_UNITS / (1.0 + lambdas * (other_vdd - nodes_supply["vp"]))
     supply_coefficients = np.log(unit_other / unit) / (other_vdd - vdd)
     return legs, model.fit_bias_law(temps_k, unit, vdd, supply_coefficients)
+
+
+# pieces shared by the block decks
+
+def diode_lines(nmos, pmos, suffix, nmos_current, pmos_current):
+    """Both diodes, each fed by its own current source into nodes dn and dp."""
+    return [core_netlist.Device(f"XDN{suffix}", [f"dn{suffix}", f"dn{suffix}", "0", "0"], nmos.model, nmos.params).line(),
+            f"IDN{suffix} 0 dn{suffix} {nmos_current}",
+            core_netlist.Device(f"XDP{suffix}", ["0", "0", f"dp{suffix}", f"dp{suffix}"], pmos.model, pmos.params).line(),
+            f"IDP{suffix} 0 dp{suffix} {pmos_current}"]
+
+
+def divider_subckt(core, extra=()):
+    return [".subckt divider vn vp vc vss", *(device.line() for device in core_netlist.resistors(core)),
+            *extra, ".ends divider"]
 
 
 # diode blocks
@@ -103,10 +117,7 @@ def diode_deck(run_dir, env, nmos, pmos, currents):
              f".include {env['SIGNOFF_HEADER']}", ".option reltol=1e-5"]
     points = len(currents["nmos"][0])
     for k in range(points):
-        lines.append(core_netlist.Device(f"XDN{k}", [f"dn{k}", f"dn{k}", "0", "0"], nmos.model, nmos.params).line())
-        lines.append(f"IDN{k} 0 dn{k} {{in{k}}}")
-        lines.append(core_netlist.Device(f"XDP{k}", ["0", "0", f"dp{k}", f"dp{k}"], pmos.model, pmos.params).line())
-        lines.append(f"IDP{k} 0 dp{k} {{ip{k}}}")
+        lines += diode_lines(nmos, pmos, k, f"{{in{k}}}", f"{{ip{k}}}")
     lines.append(".param " + " ".join(f"in{k}=1u ip{k}=1u" for k in range(points)))
     lines += [".control", "set num_threads=1"]
     for t, temp_c in enumerate(TEMPS_C):
@@ -147,10 +158,9 @@ def fit_diodes(values, currents):
 # divider and buffer blocks
 
 def divider_deck(run_dir, env, core, nodes):
-    lines = ["model: divider with vn and vp forced", f".include {env['SIGNOFF_HEADER']}", ".option reltol=1e-5",
-             ".subckt divider vn vp vc vss"]
-    lines += [device.line() for device in core_netlist.resistors(core)]
-    lines += [".ends divider", "XDIV vn vp vc 0 divider", "VN vn 0 {vnv}", "VP vp 0 {vpv}",
+    lines = ["model: divider with vn and vp forced", f".include {env['SIGNOFF_HEADER']}", ".option reltol=1e-5"]
+    lines += divider_subckt(core)
+    lines += ["XDIV vn vp vc 0 divider", "VN vn 0 {vnv}", "VP vp 0 {vpv}",
               ".param vnv=1 vpv=1", ".control", "set num_threads=1"]
     for t, temp_c in enumerate(TEMPS_C):
         lines += [f"alterparam vnv={nodes['vn'][t]:.6f}", f"alterparam vpv={nodes['vp'][t]:.6f}", "reset", dc_at(temp_c),
@@ -224,11 +234,9 @@ def bias_noise_deck(run_dir, env, netlist_text, point):
 
 
 def diode_noise_deck(run_dir, env, nmos, pmos, point):
-    lines = ["model: diode noise under noiseless currents", f".include {env['SIGNOFF_HEADER']}",
-             core_netlist.Device("XDN", ["dn", "dn", "0", "0"], nmos.model, nmos.params).line(),
-             f"IDN 0 dn dc {point['nmos_diode']:.6e} ac 0",
-             core_netlist.Device("XDP", ["0", "0", "dp", "dp"], pmos.model, pmos.params).line(),
-             f"IDP 0 dp dc {point['pmos_diode']:.6e} ac 0", ".control", "set num_threads=1"]
+    lines = ["model: diode noise under noiseless currents", f".include {env['SIGNOFF_HEADER']}"]
+    lines += diode_lines(nmos, pmos, "", f"dc {point['nmos_diode']:.6e} ac 0", f"dc {point['pmos_diode']:.6e} ac 0")
+    lines += [".control", "set num_threads=1"]
     lines += noise_lines("dn", "idn", "noise_nmos") + noise_lines("dp", "idp", "noise_pmos", 1)
     lines += [".endc", ".end"]
     path = run_dir / "noise_diodes.sp"
@@ -241,17 +249,18 @@ def divider_noise_deck(run_dir, env, core, point):
     resistors = core_netlist.resistors(core)
     nodes = {node for device in resistors for node in device.nodes} | {"vc"}
     caps = [device for device in core.devices if "cap_mim" in device.model and set(device.nodes) <= nodes | {"vss"}]
-    lines = ["model: divider noise and transfer to vc", f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}", ".subckt divider vn vp vc vss"]
-    lines += [device.line() for device in resistors + caps]
+    loads = [device.line() for device in caps]
     for line in core.others:
         # extracted wiring capacitance: keep what touches the divider, other ends to ground
         words = line.split()
         if words[0][0] in "cC" and len(words) >= 4 and ({words[1], words[2]} & nodes):
             ends = [node if node in nodes else "vss" for node in words[1:3]]
             if ends[0] != ends[1]:
-                lines.append(" ".join([words[0], *ends, *words[3:]]))
-    lines += [".ends divider", "XDIV vn vp vc 0 divider", "VDD vdd 0 {vdd}",
+                loads.append(" ".join([words[0], *ends, *words[3:]]))
+    lines = ["model: divider noise and transfer to vc", f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}"]
+    lines += divider_subckt(core, loads)
+    lines += ["XDIV vn vp vc 0 divider", "VDD vdd 0 {vdd}",
               f"VN vn 0 dc {point['vn']:.6f} ac 0", f"VP vp 0 dc {point['vp']:.6f} ac 0",
               f"VPB pb 0 {point['pb']:.6f}", "xota vdd 0 pb vc vref vref ota", "CLOAD vref 0 20p", "RLOAD vref 0 1meg",
               ".control", "set num_threads=1"]
@@ -344,17 +353,14 @@ def mismatch_deck(run_dir, env, core, point, chunk):
         return core_netlist.Device(name, [drain, gate, "vdd", "vdd"], unit.model, unit.params).line()
 
     lines = ["model: mismatch of the blocks at the untrimmed code", f".include {header}",
-             f".include {env['SIGNOFF_NETLIST']}", ".param MC_MM_SWITCH=1", ".subckt divider vn vp vc vss"]
-    lines += [device.line() for device in core_netlist.resistors(core)]
-    lines += [".ends divider", "VDD vdd 0 {vdd}", f"VHOLD hold 0 {point['vp']:.6f}", f"VPB pb 0 {point['pb']:.6f}",
+             f".include {env['SIGNOFF_NETLIST']}", ".param MC_MM_SWITCH=1"]
+    lines += divider_subckt(core)
+    lines += ["VDD vdd 0 {vdd}", f"VHOLD hold 0 {point['vp']:.6f}", f"VPB pb 0 {point['pb']:.6f}",
               f"VN vn 0 {point['vn']:.6f}", f"VP vp 0 {point['vp']:.6f}", f"VIN inp 0 {point['vc']:.6f}"]
     copies = range(chunk * MISMATCH_CHUNK, (chunk + 1) * MISMATCH_CHUNK)
     for k in copies:
+        lines += diode_lines(nmos, pmos, k, f"{point['nmos_diode']:.6e}", f"{point['pmos_diode']:.6e}")
         lines += [
-            core_netlist.Device(f"XDN{k}", [f"dn{k}", f"dn{k}", "0", "0"], nmos.model, nmos.params).line(),
-            f"IDN{k} 0 dn{k} {point['nmos_diode']:.6e}",
-            core_netlist.Device(f"XDP{k}", ["0", "0", f"dp{k}", f"dp{k}"], pmos.model, pmos.params).line(),
-            f"IDP{k} 0 dp{k} {point['pmos_diode']:.6e}",
             unit_line(f"XLEG{k}", f"leg{k}", "pb"), f"VLEG{k} leg{k} hold 0",
             f"XBIAS{k} vdd 0 pb{k} bias_gen", unit_line(f"XCOPY{k}", f"copy{k}", f"pb{k}"), f"VCOPY{k} copy{k} hold 0",
             f"XDIV{k} vn vp vc{k} 0 divider",
