@@ -243,8 +243,9 @@ centre with a dummy at each end, in n-well rings on VDD. The two diodes sit
 beside the upper row in their own rings. The divider's 120 segments are
 interleaved with a dummy at each end in a p+ ring, beside the column of the
 three MIM units. The core is 32,603 um^2 and carries 2.13 pF of wiring
-capacitance. ``signoff run signoff/core.toml`` passes DRC, LVS and the core's
-row in about 12 s. The extracted core lowers the worst PSRR from 39.7 dB to
+capacitance. ``signoff run signoff/core.toml`` of 1801521, run by
+``.ci/run`` on a clean clone, passes DRC, LVS and the core's row, its checks
+taking 16 s in all. The extracted core lowers the worst PSRR from 39.7 dB to
 38.1 dB (ss_cold) and leaves the TC after trim at 15.2 ppm/C.
 
 .. image:: ztc_core_layout.png

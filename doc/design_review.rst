@@ -301,9 +301,10 @@ its findings, with the figures of those runs.
      - The mismatch terms were 21 % under the sample sigma of 30 op samples
        at tt (2.59 mV against 3.26 mV), with 40 copies a block.
      - minor
-     - 100 copies a block, in four runs of 25 with their own seeds (3.05 mV
-       at tt). The remaining gap is within the 30 samples' own uncertainty
-       of about 13 %.
+     - Seeded runs of 25 copies, each from its own copy of the corner's
+       header: four runs first (3.05 mV at tt), then two in 96a5c49
+       (3.43 mV at tt in the signoff run of 96a5c49, extracted core). Either
+       is within the 30 samples' own uncertainty of about 13 %.
      - figure ``model.sigma_total_mv`` against the op bench's samples
    * - V6
      - With zero minimum delays the hold slack is the path delay itself and

@@ -188,7 +188,7 @@ Mismatch run of the bias generator
     One ngspice run of 100 bias generators, each drawing its own devices,
     took 2 minutes 18 seconds to converge, against about 10 seconds for 25
     (the model bench at tt, schematic bias generator).
-    The model bench runs four chunks of 25, each from a copy of the corner's
+    The model bench runs two chunks of 25, each from a copy of the corner's
     header with its own seed, because a later seed line in the deck does not
     change the draws.
 

@@ -48,7 +48,7 @@ The figures below come from a whole `signoff run signoff/algebraicref.toml` of c
 | Buffer phase margin over the rated load (project row) | at least 55 deg | 64.4 deg | ss_cold_res_low | extracted core |
 | Untrimmed 3-sigma, every corner (project stretch row) | 0.528 to 0.572 V | 0.5267 V low, unmet | ff_hot_low | extracted core |
 
-The core alone (`signoff run signoff/core.toml` of commit 0439161, whose core and layout script are unchanged since) passes DRC, LVS and its row on the extracted layout: VC at the untrimmed code 0.5436 to 0.5546 V over the five corners, in 32,603 um^2.
+The core alone (`signoff run signoff/core.toml` of commit 1801521, run by `.ci/run` on a clean clone) passes DRC, LVS and its row on the extracted layout: VC at the untrimmed code 0.5436 to 0.5546 V over the five corners, in 32,603 um^2.
 
 ![ztc_core layout](doc/ztc_core_layout.png)
 
