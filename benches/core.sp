@@ -21,9 +21,14 @@ ROFF1 drive_off1 trim_off1 1k
 VOFF0 drive_off0 0 {vdd}
 ROFF0 drive_off0 trim_off0 1k
 
-xbias vdd 0 pb bias_gen
+* running, power-down controls through 1 kOhm
+VPD drive_pd 0 0
+RPD drive_pd pd 1k
+VPDB drive_pd_b 0 {vdd}
+RPDB drive_pd_b pd_b 1k
+xbias vdd 0 pb pd pd_b bias_gen
 xcore vdd 0 pb vn vp vc trim_on3 trim_on2 trim_on1 trim_on0 trim_off3 trim_off2 trim_off1 trim_off0 ztc_core
-xbuffer vdd 0 pb vc vref vref ota
+xbuffer vdd 0 pb vc vref vref pd ota
 
 * vref load
 CLOAD vref 0 20p

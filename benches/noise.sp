@@ -3,6 +3,8 @@ AlgebraicRef output noise from 10 Hz to 100 kHz
 
 VDD vdd 0 dc {vdd} ac 0
 * pins through 1 kOhm, untrimmed code 8, test mux off
+VEN drive_en 0 {vdd}
+REN drive_en en 1k
 VTRIM3 drive_trim3 0 {vdd}
 RTRIM3 drive_trim3 trim3 1k
 VTRIM2 drive_trim2 0 0
@@ -21,7 +23,7 @@ CTESTER tpin 0 10p
 CLOAD vref 0 20p
 RLOAD vref 0 1meg
 
-XDUT vdd 0 vref trim3 trim2 trim1 trim0 tsel1 tsel0 tpin algebraicref
+XDUT vdd 0 vref en trim3 trim2 trim1 trim0 tsel1 tsel0 tpin algebraicref
 
 .control
 set num_threads=1

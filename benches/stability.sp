@@ -7,6 +7,8 @@ AlgebraicRef buffer loop gain in unity gain with its load
 
 VDD vdd 0 dc {vdd}
 * pins through 1 kOhm, untrimmed code 8, test mux off
+VEN drive_en 0 {vdd}
+REN drive_en en 1k
 VTRIM3 drive_trim3 0 {vdd}
 RTRIM3 drive_trim3 trim3 1k
 VTRIM2 drive_trim2 0 0
@@ -21,11 +23,11 @@ VTSEL0 drive_tsel0 0 0
 RTSEL0 drive_tsel0 tsel0 1k
 
 * the top level, with the feedback wire broken by a series source
-xbias vdd 0 pb bias_gen
-xctrl vdd 0 trim3 trim2 trim1 trim0 tsel1 tsel0 trim_on3 trim_on2 trim_on1 trim_on0
-+ trim_off3 trim_off2 trim_off1 trim_off0 sel_vn sel_vn_b sel_vp sel_vp_b sel_bias sel_bias_b ctrl
+xbias vdd 0 pb pd pd_b bias_gen
+xctrl vdd 0 en trim3 trim2 trim1 trim0 tsel1 tsel0 trim_on3 trim_on2 trim_on1 trim_on0
++ trim_off3 trim_off2 trim_off1 trim_off0 sel_vn sel_vn_b sel_vp sel_vp_b sel_bias sel_bias_b pd pd_b ctrl
 xcore vdd 0 pb vn vp vc trim_on3 trim_on2 trim_on1 trim_on0 trim_off3 trim_off2 trim_off1 trim_off0 ztc_core
-xota vdd 0 pb vc feedback vref ota
+xota vdd 0 pb vc feedback vref pd ota
 xmux vdd 0 pb vn vp tpin sel_vn sel_vn_b sel_vp sel_vp_b sel_bias sel_bias_b test_mux
 
 * inn is a gate, so the series injection gives the loop gain exactly

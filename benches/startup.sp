@@ -1,8 +1,10 @@
-AlgebraicRef start-up after a 10 us supply ramp
+AlgebraicRef start-up after a 10 us supply ramp, then 100 us of power-down and the wake-up
 .include ../ip/algebraicref.spice
 
-* supply ramp, the pins rising with it
+* supply ramp with EN and the pins rising with it, EN low from 100 us to 200 us
 VDD vdd 0 pwl(0 0 10u {vdd})
+VEN drive_en 0 pwl(0 0 10u {vdd} 100u {vdd} 100.01u 0 200u 0 200.01u {vdd})
+REN drive_en en 1k
 VTRIM3 drive_trim3 0 pwl(0 0 10u {vdd})
 RTRIM3 drive_trim3 trim3 1k
 VTRIM2 drive_trim2 0 0
@@ -21,14 +23,14 @@ CTESTER tpin 0 10p
 CLOAD vref 0 20p
 RLOAD vref 0 1meg
 
-XDUT vdd 0 vref trim3 trim2 trim1 trim0 tsel1 tsel0 tpin algebraicref
+XDUT vdd 0 vref en trim3 trim2 trim1 trim0 tsel1 tsel0 tpin algebraicref
 
 .control
 set num_threads=1
-save v(vref)
-save v(vdd)
-tran 20n 100u uic
-wrdata startup.txt v(vref)
+save v(vref) v(en) v(vdd)
+* steps of at most 0.5 us read the settling 0.2 to 0.3 us later than 20 ns steps do
+tran 20n 270u 0 0.5u uic
+wrdata startup.txt v(vref) v(en)
 * curve for the datasheet, 401 points on a 0.25 us grid
 set startup_plot = $curplot
 setplot new

@@ -4,7 +4,12 @@ test mux settling onto a 10 pF tester load
 Vsupply supply 0 pwl(0 0 10u {vdd})
 Rsupply supply vdd 1
 
-Xbias vdd 0 pb bias_gen
+* running, power-down controls through 1 kOhm
+VPD drive_pd 0 0
+RPD drive_pd pd 1k
+VPDB drive_pd_b 0 pwl(0 0 10u {vdd})
+RPDB drive_pd_b pd_b 1k
+Xbias vdd 0 pb pd pd_b bias_gen
 
 * vn diode on four pb units
 XLN1 vn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

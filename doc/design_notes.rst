@@ -233,6 +233,90 @@ with a unity gain frequency of 0.45 to 0.69 MHz and 34 to 39 dB of loop gain
 at 10 kHz. Its second stage has 18 pb units and four nfet units, which keeps
 the mirror's current density in the second stage.
 
+Power-down
+----------
+
+EN reaches the analog blocks only through ``ctrl``, which turns it into two
+complementary controls in kit cells, pd (high in power-down) and pd_b, and
+holds the three selects of the test mux off while EN is low, so TPIN is high
+impedance. The trim controls follow TRIM whatever EN is, because every trim
+leg is off once pb sits at VDD.
+
+==========  ========  =====  ==========================================  ====================
+Device      Block     Gate   In power-down                               Size (um)
+==========  ========  =====  ==========================================  ====================
+XDPB        bias_gen  pd_b   pulls pb to VDD, every pb unit turns off    pfet_01v8 4 / 0.5
+XDNG        bias_gen  pd     pulls ng to VSS, the multiplier stops       nfet_01v8 1 / 0.5
+XDH         bias_gen  pd     pulls hold to VSS, which re-arms the kick   nfet_01v8 1 / 0.5
+XPK         bias_gen  pd     opens the kick path in series with XPS      pfet_01v8 2 / 0.5
+XDO         ota       pd     pulls VREF to VSS                           nfet_01v8 1 / 0.5
+==========  ========  =====  ==========================================  ====================
+
+Every pull switch is a standard-vth device that sits at VGS of zero while EN
+is high. XPK is on then and carries only the kick's leakage. With pb at VDD
+no pb unit conducts (core legs, buffer tail and output source, start-up copy
+and test-mux copy), ng at VSS stops the multiplier and the square-law
+converter, and the core's nodes discharge through the diodes and the
+divider. The buffer's output stage has no current, so the 1 MOhm load and
+XDO hold VREF at VSS. The kick path is opened because XPS would otherwise
+turn on as soon as hold falls and drive ng against XDNG.
+
+Waking runs the supply start-up again. When EN rises hold sits at VSS, so XPS
+kicks ng, the multiplier and NB pull pb down, the copy XPC lifts hold and
+the kick turns off. Without XDH hold would not come back down by itself. Its
+two stacked diodes stop conducting near two thresholds, so hold rests high
+enough after a power-down to keep XPS off at ss_cold, and the part would not
+wake.
+
+A short power-down is the hard case. pb carries about 60 unit gates, some
+70 pF, while ng and hold fall within nanoseconds. If EN rose before pb
+reached VDD, XPC would lift hold again while ng starts from VSS, the kick
+would turn off with the multiplier at zero current, and pb would settle one
+threshold under VDD with hold two diode drops up. XDPB is therefore sized to
+finish inside the shortest power-down. With VSG of 1.6 V at ss_cold it brings
+pb within 0.1 V of VDD in about 170 ns (100 ns at tt, 60 ns at ff_hot). The
+datasheet asks for EN to stay low for at least 1 us, and the wake-up rows
+test exactly that power-down at every corner and crossing.
+
+When running, the switches' leakage reaches pb, ng, hold and VREF. Each
+off-state current is some picoamperes against a unit current of 0.34 uA,
+and the budget is 0.05 % of VREF at ff_hot. The op row's VREF at ff_hot is
+compared with and without the switches.
+
+Design runs of the schematic (plain ngspice, nominal, before the benches
+below existed) gave a power-down current of 0.72 nA at tt, 0.39 nA at
+ss_cold and 74 nA at ff_hot, the leakage of the lvt units at VSG of zero
+when hot. After a 1 us power-down the wake-up to 1 % took 27 us at tt, 31 us
+at ss_cold and 24 us at ff_hot, longer than after 1 ms (20, 27 and 11 us).
+The kick drives ng close to VDD before hold rises, the bias overshoots, VREF
+rises some 80 mV above its value, and VC recovers through the divider's
+1.2 MOhm on 14.4 pF of filter, about 17 us per e-fold. After 1 ms VC starts
+from zero and the overshoot only charges it sooner.
+
+The benches are as follows:
+
+* ``startup`` runs one transient a sample. The supply ramps in 10 us with EN
+  high and the start-up is judged, EN falls at 70 us for 1 ms, the
+  power-down current is averaged over the last 100 us of it, and the wake-up
+  after EN rises is judged over the next 70 us. The rows on it are the
+  locked start-up row, the start-up at the two crossings, the wake-up at
+  every corner and crossing with 10 mismatch samples, and the power-down
+  current (1 uA at every corner, 0.1 uA at tt).
+* ``wake`` is a short bench at every corner and crossing, without samples.
+  From the operating point EN falls for 1 us and the wake-up is judged, and
+  a second transient ramps the supply with EN rising 5 us into the ramp and
+  judges the settling from the start of the ramp.
+* ``mux_disturb`` walks TSEL through its four words with TPIN held at VSS
+  and then at VDD, and prints how far VREF moves and how long it takes to
+  come back within 0.1 % of its value. The datasheet states it.
+
+Each wake-up is judged as the start-up is. The final value is the mean of
+the last 10 us before the next change of EN, which must be flat within
+0.5 mV and inside 10 % of 0.55 V, and the settling time is the last time the
+output lies outside 1 % of that value. The planted fault
+``hold_pulldown_missing`` leaves XDH out, which leaves the supply start-up
+untouched and is caught by the 1 us wake-up on the short ``wake`` bench.
+
 Layout
 ------
 
@@ -334,14 +418,16 @@ enter through the bias current's sensitivity of 85 to 125 mV per e-fold.
 Control logic and flow
 ----------------------
 
-``rtl/ctrl.sv`` passes TRIM to the trim switches and decodes TSEL into the
-three transmission gates of the test mux, each with its complement.
-``tb/ctrl_tb.sv`` drives all 64 words and compares every output with a
-decode table of its own, and ``tb/ctrl_reset_tb.sv`` starts with every input
-unknown and fails on any unknown or floating output after a legal word. The
-``logic`` bench runs both in Icarus on the RTL and on ``ip/ctrl.spice`` read
-back as kit cells, with 0 failures and 0 unknown outputs. With VN and VP
-swapped in the decode (fault ``logic_select``) 32 words fail.
+``rtl/ctrl.sv`` passes TRIM to the trim switches, decodes TSEL into the
+three transmission gates of the test mux, each with its complement, and
+turns EN into the power-down controls pd and pd_b. While EN is low every
+select is held off. ``tb/ctrl_tb.sv`` drives all 128 words of EN, TRIM and
+TSEL and compares every output with a decode table of its own, and
+``tb/ctrl_reset_tb.sv`` starts with every input unknown and fails on any
+unknown or floating output after a legal word. The ``logic`` bench runs both
+in Icarus on the RTL and on ``ip/ctrl.spice`` read back as kit cells, with 0
+failures and 0 unknown outputs. With VN and VP swapped in the decode (fault
+``logic_select``) the 32 words with EN high and TSEL 01 or 10 fail.
 
 ``flow/run.sh`` takes the RTL through the stock OpenROAD flow on sky130hd
 with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries,
@@ -349,7 +435,7 @@ the kit's fastest view being at 1.95 V. The SDC sets a 100 ns virtual clock
 with 30 ns input and output delays, flop-driven inputs, 20 fF output loads
 and a 5 % derate. The die is fixed at 80 um square with a 60 um core,
 because a core sized by utilisation leaves no room for the met4 straps. The
-routed block holds 30 cells, 20 of them port buffers. The ``flow`` bench runs
+routed block holds 34 cells, 23 of them port buffers. The ``flow`` bench runs
 the flow in its own folder, times the routed design one corner at a time
 and prints the worst slack at each: 0.463 ns (slow) and 0.171 ns (fast),
 both hold with zero minimum delays, against setup slacks of 39.0 ns and
@@ -357,6 +443,58 @@ both hold with zero minimum delays, against setup slacks of 39.0 ns and
 use, so these rows mainly hold the flow's repair and routing to account.
 ``ip/ctrl.spice`` is typed out from the routed netlist by
 ``scripts/ctrl_spice.py``, leaving out the cells with supply pins only.
+
+CI time
+-------
+
+CI must finish within 120 minutes on a machine with two cores, so its CPU
+time (user plus system of ``time bash .ci/run``) is held to 60 % of that of
+commit a64a533 measured on the same machine. On the machine that built this
+revision a64a533 took 109.7 CPU-minutes (22 min 23 s wall on 8 cores, with
+other simulations sharing the machine), so the allocation below sums to
+57 CPU-minutes, which also holds against the 94 CPU-minutes measured for
+a64a533 on a quiet machine of the same kind. The a64a533 column is the sum
+of the run spans of each bench in that run, which counts the time a run
+waited for a core, so its entries add up to more than the CPU time.
+
+===========================================  =====  ==========  ==========
+Bench or fault                               Runs   a64a533     Allocation
+                                                    (minutes)   (minutes)
+===========================================  =====  ==========  ==========
+op                                           217    36.2        7.5
+startup, with the wake-up after 100 us       77     13.2        8.0
+wake (EN in the ramp, 1 ms and 1 us)         7      new         1.5
+mux_disturb                                  7      new         1.3
+trim                                         7      20.6        5.0
+model                                        7      9.5         9.5
+model_trim                                   7      new         1.5
+loads                                        7      8.5         2.0
+tc                                           21     4.3         4.3
+code                                         70     3.2         3.2
+headroom, testpin, linereg, psrr,            205    4.5         4.5
+stability, noise, bias, buffer, weights
+logic and flow benches                       2      0.9         1.0
+faults miller_to_vss, pmos_well_to_vdd,      15     0.7         0.7
+logic_select
+fault trim_weights_swapped (weights)         7      14.7        0.3
+fault trim_weights_swapped_excess            7      14.7        1.5
+(model_trim)
+fault hold_pulldown_missing (wake)           7      new         1.5
+flow, layout, core configuration, pytest,    .      about 4     3.7
+installs
+Total                                        .      .           57.0
+===========================================  =====  ==========  ==========
+
+The levers are these. The op bench starts its transient from the DC
+operating point at full supply instead of a 150 us power-up, and takes the
+idle figures from the end of a short transient, which also shows that the
+record is flat. The start-up bench folds the wake-up into its own transient
+rather than adding a second set of 77 runs. The trim bench walks from the
+procedure's code to the best code instead of sweeping all 16 codes. The load
+bench keeps only the loads that its row and the datasheet's limits need. The
+trim-weight fault is aimed at a short bench of its own, and its second entry
+at the model's trim search alone (``model_trim``), instead of the whole
+model bench at every corner. No row, corner or sample count is cut.
 
 Bench run times
 ---------------

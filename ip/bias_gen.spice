@@ -1,4 +1,4 @@
-.subckt bias_gen vdd vss pb
+.subckt bias_gen vdd vss pb pd pd_b
 
 * multiplier mirror, self-cascoded
 XP1 p1 pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58   $ large, the mirror ratio sets v0 and most of the bias mismatch
@@ -41,8 +41,15 @@ XPB2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 p
 XPC hold pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ unit copy of the output current
 XNH1 hold hold mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ narrow and long for a high hold level
 XNH2 mid mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ narrow and long for a high hold level
-XPS ng hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ standard vth keeps leakage low at ff_hot
+XPS ng hold kick vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ standard vth keeps leakage low at ff_hot
+XPK kick pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ opens the kick path in power-down, so it cannot fight the ng pull-down
 XCH hold vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ holds hold low against coupling from the ramp
+
+* power-down
+* pb must reach vdd well inside the shortest power-down, so the pull-up is sized for some 70 pf of unit gates
+XDPB pb pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ standard vth, leaks little into pb when off
+XDNG ng pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDH hold pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ re-arms the kick: the hold diodes stop conducting two thresholds up
 
 * wire load
 Cpb pb vss 30f
@@ -53,4 +60,5 @@ Ctap tap vss 5f
 Cnb nb vss 3f
 Chold hold vss 3f
 Cmid mid vss 2f
+Ckick kick vss 2f
 .ends bias_gen

@@ -1,4 +1,4 @@
-.subckt ota vdd vss pb inp inn out
+.subckt ota vdd vss pb inp inn out pd
 
 * tail, nine pb units
 XMT1 common pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ unit pb mirror device
@@ -51,6 +51,9 @@ XMS15 out pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58
 XMS16 out pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMS17 out pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMS18 out pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* power-down
+XDO out pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ holds vref at vss, the load never floats
 
 * miller compensation
 * the mim bottom plates face the output, where their parasitic is harmless

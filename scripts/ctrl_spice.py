@@ -14,11 +14,13 @@ FINAL_NETLIST = ROOT / "build" / "flow" / "results" / "sky130hd" / TOP / "base" 
 
 PORTS = [
     "vdd", "vss",
+    "en",
     "trim3", "trim2", "trim1", "trim0",
     "tsel1", "tsel0",
     "trim_on3", "trim_on2", "trim_on1", "trim_on0",
     "trim_off3", "trim_off2", "trim_off1", "trim_off0",
     "sel_vn", "sel_vn_b", "sel_vp", "sel_vp_b", "sel_bias", "sel_bias_b",
+    "pd", "pd_b",
 ]
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 TIE_CELL = "sky130_fd_sc_hd__conb_1"

@@ -33,7 +33,7 @@ def deck(card, length, folder):
              f".include {ROOT / 'ip' / 'bias_gen.spice'}",
              f".param ratio=1 len={length}",
              "vdd vdd 0 1.8",
-             "xbias vdd 0 pb bias_gen"]
+             "xbias vdd 0 pb 0 vdd bias_gen"]
     for index in range(4):
         lines.append(f"XLN{index} vn pb vdd vdd {UNIT}")
         lines.append(f"XLP{index} vp pb vdd vdd {UNIT}")

@@ -46,7 +46,98 @@ def test_output_still_moving_fails():
 def test_missing_record_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError):
-        startup_post.main()
+        startup_post.main([])
+
+
+# records with EN: start-up, power-down, wake-up
+
+def en_record(parts, step=0.05e-6):
+    """VREF and EN over consecutive parts, each (length_s, en_high, shape of its own time)."""
+    times, vref, en = [], [], []
+    origin = 0.0
+    for length, high, shape in parts:
+        local = np.linspace(0.0, length, int(round(length / step)), endpoint=False)
+        times.append(origin + local)
+        vref.append(shape(local))
+        en.append(np.full(local.size, 1.8 if high else 0.0))
+        origin += length
+    return np.concatenate(times), np.concatenate(vref), np.concatenate(en)
+
+
+def rise(tau):
+    return lambda t: 0.55 * (1 - np.exp(-t / tau))
+
+
+def test_start_up_and_wake_up_are_each_judged_from_their_own_origin():
+    times, vref, en = en_record([(100e-6, True, rise(5e-6)), (100e-6, False, lambda t: 0 * t),
+                                 (70e-6, True, rise(8e-6))])
+    figures = startup_post.judge_record(times, vref, en, ["wake"])
+    assert figures["started"] == 1 and figures["wake_started"] == 1
+    assert figures["settle_us"] == pytest.approx(5 * np.log(100), abs=0.1)
+    assert figures["wake_us"] == pytest.approx(8 * np.log(100), abs=0.1)
+
+
+def test_slow_start_and_fast_wake_are_not_swapped():
+    times, vref, en = en_record([(100e-6, True, rise(8e-6)), (100e-6, False, lambda t: 0 * t),
+                                 (70e-6, True, rise(4e-6))])
+    figures = startup_post.judge_record(times, vref, en, ["wake"])
+    assert figures["settle_us"] > 2 * figures["wake_us"] - 1
+
+
+def test_two_wake_ups_keep_their_names_in_order():
+    times, vref, en = en_record([(100e-6, True, rise(5e-6)), (50e-6, False, lambda t: 0 * t),
+                                 (70e-6, True, rise(9e-6)), (1e-6, False, lambda t: 0.55 + 0 * t),
+                                 (70e-6, True, rise(3e-6))])
+    figures = startup_post.judge_record(times, vref, en, ["long", "short"])
+    assert figures["long_us"] == pytest.approx(9 * np.log(100), abs=0.1)
+    assert figures["short_us"] == pytest.approx(3 * np.log(100), abs=0.1)
+
+
+def test_en_rising_in_the_ramp_is_judged_from_the_start_of_the_record():
+    def late(t):
+        return np.where(t < 5e-6, 0.0, 0.55 * (1 - np.exp(-(t - 5e-6) / 5e-6)))
+
+    times, vref, en = en_record([(5e-6, False, lambda t: 0 * t), (95e-6, True, lambda t: late(t + 5e-6)),
+                                 (10e-6, False, lambda t: 0 * t), (70e-6, True, rise(5e-6))])
+    figures = startup_post.judge_record(times, vref, en, ["wake"])
+    assert figures["settle_us"] == pytest.approx(5 + 5 * np.log(100), abs=0.1)
+
+
+def test_wake_up_to_another_level_fails():
+    times, vref, en = en_record([(100e-6, True, rise(5e-6)), (100e-6, False, lambda t: 0 * t),
+                                 (70e-6, True, lambda t: 0.54 * (1 - np.exp(-t / 5e-6)))])
+    figures = startup_post.judge_record(times, vref, en, ["wake"])
+    assert figures["started"] == 1
+    assert figures["wake_started"] == 0
+    assert figures["wake_us"] == pytest.approx(70, abs=0.1)
+
+
+def test_part_that_never_wakes_fails():
+    times, vref, en = en_record([(100e-6, True, rise(5e-6)), (100e-6, False, lambda t: 0 * t),
+                                 (70e-6, True, lambda t: 1e-3 + 0 * t)])
+    assert startup_post.judge_record(times, vref, en, ["wake"])["wake_started"] == 0
+
+
+def test_wrong_count_of_wake_ups_fails():
+    times, vref, en = en_record([(100e-6, True, rise(5e-6)), (100e-6, False, lambda t: 0 * t),
+                                 (70e-6, True, rise(5e-6))])
+    with pytest.raises(ValueError):
+        startup_post.judge_record(times, vref, en, [])
+    with pytest.raises(ValueError):
+        startup_post.judge_record(times, vref, en, ["long", "short"])
+
+
+def test_en_that_never_rises_fails():
+    times = np.linspace(0.0, 100e-6, 1001)
+    with pytest.raises(ValueError):
+        startup_post.judge_record(times, 0.55 + 0 * times, 0 * times, [])
+
+
+def test_garbled_record_fails(tmp_path, monkeypatch):
+    (tmp_path / "startup.txt").write_text("0 0.1 0 1.8\n1e-6 abc 1e-6 1.8\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        startup_post.main(["wake"])
 
 
 def test_header_takes_the_new_supply_and_temperature(tmp_path):

@@ -11,10 +11,10 @@ CASES = ROOT / "tests" / "cases"
 COMMITTED = ROOT / "ip" / "ctrl.spice"
 
 INTERFACE = (
-    "vdd vss trim3 trim2 trim1 trim0 tsel1 tsel0 trim_on3 trim_on2 trim_on1 trim_on0 "
-    "trim_off3 trim_off2 trim_off1 trim_off0 sel_vn sel_vn_b sel_vp sel_vp_b sel_bias sel_bias_b"
+    "vdd vss en trim3 trim2 trim1 trim0 tsel1 tsel0 trim_on3 trim_on2 trim_on1 trim_on0 "
+    "trim_off3 trim_off2 trim_off1 trim_off0 sel_vn sel_vn_b sel_vp sel_vp_b sel_bias sel_bias_b pd pd_b"
 ).split()
-OUTPUTS = INTERFACE[8:]
+OUTPUTS = INTERFACE[9:]
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
 
@@ -57,17 +57,20 @@ def cell_lines(text):
 
 def test_cells_in_kit_pin_order(typed):
     cells = {words[0]: words[1:] for words in cell_lines(typed)}
-    assert cells["X_0_"] == "net2 net1 vss vss vdd vdd sel_n sky130_fd_sc_hd__nor2b_1".split()
-    assert cells["X_1_"] == "net1 net2 vss vss vdd vdd sel_p sky130_fd_sc_hd__nor2b_1".split()
-    assert cells["X_4_"] == "net1 net2 vss vss vdd vdd sel_bias sky130_fd_sc_hd__and2_2".split()
+    assert cells["X_0_"] == "net2 net1 net3 vss vss vdd vdd sel_n sky130_fd_sc_hd__and3b_1".split()
+    assert cells["X_1_"] == "net1 net2 net3 vss vss vdd vdd sel_p sky130_fd_sc_hd__and3b_1".split()
+    assert cells["X_4_"] == "net1 net2 net3 vss vss vdd vdd sel_bias sky130_fd_sc_hd__and3_2".split()
     assert cells["Xinput2"] == "tsel1 vss vss vdd vdd net2 sky130_fd_sc_hd__buf_2".split()
+    assert cells["Xinput9"] == "en vss vss vdd vdd net3 sky130_fd_sc_hd__buf_2".split()
     assert cells["X_9_"] == "trim3 vss vss vdd vdd trim_off3 sky130_fd_sc_hd__inv_1".split()
+    assert cells["X_10_"] == "net3 vss vss vdd vdd pd sky130_fd_sc_hd__inv_1".split()
     assert cells["Xoutput8"] == "trim3 vss vss vdd vdd trim_on3 sky130_fd_sc_hd__buf_2".split()
+    assert cells["Xoutput10"] == "net3 vss vss vdd vdd pd_b sky130_fd_sc_hd__buf_2".split()
 
 
 def test_physical_cells_left_out_and_diode_kept(typed):
     cells = {words[0]: words[1:] for words in cell_lines(typed)}
-    assert len(cells) == 19
+    assert len(cells) == 22
     assert not [name for name in cells if name.startswith(("XTAP", "XFILLER"))]
     assert cells["XANTENNA_1"] == "tsel1 vss vss vdd vdd sky130_fd_sc_hd__diode_2".split()
 
@@ -97,6 +100,21 @@ def test_bad_netlist_fails(tmp_path, case, message):
     result = generate(tmp_path, CASES / case)
     assert result.returncode != 0
     assert "error" in result.stderr and message in result.stderr
+    assert not (tmp_path / "ctrl.spice").exists()
+
+
+def test_netlist_without_pd_b_fails(tmp_path):
+    text = (CASES / "ctrl_routed.v").read_text()
+    cut = ["    pd_b,\n", " output pd_b;\n", " sky130_fd_sc_hd__buf_2 output10 (.A(net3),\n    .X(pd_b));\n"]
+    for piece in cut:
+        assert text.count(piece) == 1, piece
+        text = text.replace(piece, "")
+    netlist = tmp_path / "ctrl_no_pd_b.v"
+    netlist.write_text(text)
+
+    result = generate(tmp_path, netlist)
+    assert result.returncode != 0
+    assert "missing ['pd_b']" in result.stderr
     assert not (tmp_path / "ctrl.spice").exists()
 
 

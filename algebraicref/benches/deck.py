@@ -46,6 +46,7 @@ def top_lines(header, netlist, code, tsel=0, force_ohm=1e12):
         ".option reltol=1e-5",
         "VDD vdd 0 {vdd}",
     ]
+    lines += ["VEN drive_en 0 {vdd}", "REN drive_en en 1k"]
     for pin, param in [("trim3", "b3"), ("trim2", "b2"), ("trim1", "b1"), ("trim0", "b0"),
                        ("tsel1", "s1"), ("tsel0", "s0")]:
         lines.append(f"V{pin} drive_{pin} 0 {{{param}*vdd}}")
@@ -58,7 +59,7 @@ def top_lines(header, netlist, code, tsel=0, force_ohm=1e12):
         "* output load",
         "CLOAD vref 0 20p",
         "RLOAD vref 0 1meg",
-        "XDUT vdd 0 vref trim3 trim2 trim1 trim0 tsel1 tsel0 tpin algebraicref",
+        "XDUT vdd 0 vref en trim3 trim2 trim1 trim0 tsel1 tsel0 tpin algebraicref",
     ]
     return lines
 

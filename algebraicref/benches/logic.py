@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl" / "ctrl.sv"
 TB = ROOT / "tb"
 BENCHES = ("ctrl_tb", "ctrl_reset_tb")
-WORDS = 64
+WORDS = 128
 TIMEOUT_S = 120
 ERROR = re.compile(r"\b(error|sorry)\s*:|syntax error", re.IGNORECASE)
 
@@ -19,12 +19,12 @@ KIT = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd"
 KIT_PREFIX = "sky130_fd_sc_hd__"
 KIT_DEFINES = ("FUNCTIONAL", "USE_POWER_PINS", "UNIT_DELAY=#1")
 PORTS = (
-    "vdd vss trim3 trim2 trim1 trim0 tsel1 tsel0 trim_on3 trim_on2 trim_on1 trim_on0 "
-    "trim_off3 trim_off2 trim_off1 trim_off0 sel_vn sel_vn_b sel_vp sel_vp_b sel_bias sel_bias_b"
+    "vdd vss en trim3 trim2 trim1 trim0 tsel1 tsel0 trim_on3 trim_on2 trim_on1 trim_on0 "
+    "trim_off3 trim_off2 trim_off1 trim_off0 sel_vn sel_vn_b sel_vp sel_vp_b sel_bias sel_bias_b pd pd_b"
 ).split()
 SUPPLIES = {"vdd": "1'b1", "vss": "1'b0"}
-INPUTS = PORTS[2:8]
-OUTPUTS = PORTS[8:]
+INPUTS = PORTS[2:9]
+OUTPUTS = PORTS[9:]
 
 
 # output of the benches
@@ -153,6 +153,7 @@ def netlist_verilog(netlist_path):
         "`timescale 1ns / 1ps",
         "",
         "module ctrl (",
+        "    input  logic       en,",
         "    input  logic [3:0] trim,",
         "    input  logic [1:0] tsel,",
         "    output wire  [3:0] trim_on,",
@@ -237,6 +238,8 @@ def main():
     except (RuntimeError, ValueError, OSError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
+    # each of the four runs has been held to exactly WORDS words by now
+    print(f"words = {WORDS}")
     print(f"failures = {sum(failures for failures, _ in views.values())}")
     print(f"unknown_outputs = {sum(unknown for _, unknown in views.values())}")
     return 0

@@ -186,7 +186,7 @@ def fit_divider(values, nodes):
 def buffer_deck(run_dir, env, nodes):
     lines = ["model: buffer offset with its input forced", f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}", ".option reltol=1e-5", "VDD vdd 0 {vdd}",
-             "xbias vdd 0 pb bias_gen", "xota vdd 0 pb inp vref vref ota", "VIN inp 0 {vcv}",
+             "xbias vdd 0 pb 0 vdd bias_gen", "xota vdd 0 pb inp vref vref 0 ota", "VIN inp 0 {vcv}",
              "CLOAD vref 0 20p", "RLOAD vref 0 1meg", ".param vcv=0.55", ".control", "set num_threads=1"]
     for t, temp_c in enumerate(TEMPS_C):
         for level, shift in (("low", -BUFFER_STEP_V), ("high", BUFFER_STEP_V)):
@@ -216,7 +216,7 @@ def bias_noise_deck(run_dir, env, netlist_text, point):
     loads += core_netlist.gated_by(ota, "pb")
     unit = groups["base"][0]
     lines = ["model: bias noise through one unit leg", f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}", "VDD vdd 0 dc {vdd} ac 0", "xbias vdd 0 pb bias_gen",
+             f".include {env['SIGNOFF_NETLIST']}", "VDD vdd 0 dc {vdd} ac 0", "xbias vdd 0 pb 0 vdd bias_gen",
              f"VHOLD hold 0 {point['vp']:.6f}", f".nodeset v(pb)={point['pb']:.6f}"]
     lines += [core_netlist.Device(f"XLOAD{k}", ["hold", "pb", "vdd", "vdd"], device.model, device.params).line()
               for k, device in enumerate(loads)]
@@ -262,7 +262,7 @@ def divider_noise_deck(run_dir, env, core, point):
     lines += divider_subckt(core, loads)
     lines += ["XDIV vn vp vc 0 divider", "VDD vdd 0 {vdd}",
               f"VN vn 0 dc {point['vn']:.6f} ac 0", f"VP vp 0 dc {point['vp']:.6f} ac 0",
-              f"VPB pb 0 {point['pb']:.6f}", "xota vdd 0 pb vc vref vref ota", "CLOAD vref 0 20p", "RLOAD vref 0 1meg",
+              f"VPB pb 0 {point['pb']:.6f}", "xota vdd 0 pb vc vref vref 0 ota", "CLOAD vref 0 20p", "RLOAD vref 0 1meg",
               ".control", "set num_threads=1"]
     lines += noise_lines("vc", "vn", "noise_divider")
     lines += ["alter @vn[acmag] = 1", f"ac {NOISE_SWEEP}", "wrdata vc_per_vn.txt v(vc)",
@@ -276,7 +276,7 @@ def divider_noise_deck(run_dir, env, core, point):
 def buffer_noise_deck(run_dir, env, point):
     lines = ["model: buffer noise with its input held", f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}", "VDD vdd 0 {vdd}", f"VPB pb 0 {point['pb']:.6f}",
-             f"VIN inp 0 dc {point['vc']:.6f} ac 1", "xota vdd 0 pb inp vref vref ota",
+             f"VIN inp 0 dc {point['vc']:.6f} ac 1", "xota vdd 0 pb inp vref vref 0 ota",
              "CLOAD vref 0 20p", "RLOAD vref 0 1meg", ".control", "set num_threads=1"]
     lines += noise_lines("vref", "vin", "noise_buffer")
     lines += [f"ac {NOISE_SWEEP}", "wrdata vref_per_vc.txt v(vref)", ".endc", ".end"]

@@ -1,5 +1,8 @@
 // cut off in the middle of an instance, with a stray line
-module ctrl (sel_bias,
+module ctrl (en,
+    pd,
+    pd_b,
+    sel_bias,
     sel_bias_b,
     sel_vn,
     sel_vn_b,
@@ -9,6 +12,9 @@ module ctrl (sel_bias,
     trim_off,
     trim_on,
     tsel);
+ input en;
+ output pd;
+ output pd_b;
  output sel_bias;
  output sel_bias_b;
  output sel_vn;
@@ -22,6 +28,7 @@ module ctrl (sel_bias,
 
  wire net1;
  wire net2;
+ wire net3;
  wire \sel.n ;
  wire \sel.p ;
 
@@ -29,9 +36,12 @@ module ctrl (sel_bias,
     .X(net1));
  sky130_fd_sc_hd__buf_2 input2 (.A(tsel[1]),
     .X(net2));
- sky130_fd_sc_hd__nor2b_1 _0_ (.A(net2),
-    .B_N(net1),
-    .Y(\sel.n ));
- sky130_fd_sc_hd__nor2b_1 _1_ (.A(net1),
-    .B_N(net2
+ sky130_fd_sc_hd__buf_2 input9 (.A(en),
+    .X(net3));
+ sky130_fd_sc_hd__and3b_1 _0_ (.A_N(net2),
+    .B(net1),
+    .C(net3),
+    .X(\sel.n ));
+ sky130_fd_sc_hd__and3b_1 _1_ (.A_N(net1),
+    .B(net2
 @@ truncated @@

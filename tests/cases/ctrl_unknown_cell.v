@@ -1,5 +1,8 @@
 // sel_bias from a cell that no kit has
-module ctrl (sel_bias,
+module ctrl (en,
+    pd,
+    pd_b,
+    sel_bias,
     sel_bias_b,
     sel_vn,
     sel_vn_b,
@@ -9,6 +12,9 @@ module ctrl (sel_bias,
     trim_off,
     trim_on,
     tsel);
+ input en;
+ output pd;
+ output pd_b;
  output sel_bias;
  output sel_bias_b;
  output sel_vn;
@@ -22,6 +28,7 @@ module ctrl (sel_bias,
 
  wire net1;
  wire net2;
+ wire net3;
  wire \sel.n ;
  wire \sel.p ;
 
@@ -29,12 +36,16 @@ module ctrl (sel_bias,
     .X(net1));
  sky130_fd_sc_hd__buf_2 input2 (.A(tsel[1]),
     .X(net2));
- sky130_fd_sc_hd__nor2b_1 _0_ (.A(net2),
-    .B_N(net1),
-    .Y(\sel.n ));
- sky130_fd_sc_hd__nor2b_1 _1_ (.A(net1),
-    .B_N(net2),
-    .Y(\sel.p ));
+ sky130_fd_sc_hd__buf_2 input9 (.A(en),
+    .X(net3));
+ sky130_fd_sc_hd__and3b_1 _0_ (.A_N(net2),
+    .B(net1),
+    .C(net3),
+    .X(\sel.n ));
+ sky130_fd_sc_hd__and3b_1 _1_ (.A_N(net1),
+    .B(net2),
+    .C(net3),
+    .X(\sel.p ));
  sky130_fd_sc_hd__buf_2 output3 (.A(\sel.n ),
     .X(sel_vn));
  sky130_fd_sc_hd__inv_1 _2_ (.A(\sel.n ),
@@ -45,9 +56,11 @@ module ctrl (sel_bias,
     .Y(sel_vp_b));
  sky130_fd_sc_hd__nokit_2 _4_ (.A(net1),
     .B(net2),
+    .C(net3),
     .X(sel_bias));
- sky130_fd_sc_hd__nand2_1 _5_ (.A(net1),
+ sky130_fd_sc_hd__nand3_1 _5_ (.A(net1),
     .B(net2),
+    .C(net3),
     .Y(sel_bias_b));
  sky130_fd_sc_hd__buf_2 output5 (.A(trim[0]),
     .X(trim_on[0]));
@@ -65,6 +78,10 @@ module ctrl (sel_bias,
     .Y(trim_off[2]));
  sky130_fd_sc_hd__inv_1 _9_ (.A(trim[3]),
     .Y(trim_off[3]));
+ sky130_fd_sc_hd__inv_1 _10_ (.A(net3),
+    .Y(pd));
+ sky130_fd_sc_hd__buf_2 output10 (.A(net3),
+    .X(pd_b));
  sky130_fd_sc_hd__diode_2 ANTENNA_1 (.DIODE(tsel[1]));
  sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_0 ();
  sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_1 ();

@@ -1,5 +1,6 @@
 // ctrl with sel_bias_b left undriven
 module ctrl (
+    input  logic       en,
     input  logic [3:0] trim,
     input  logic [1:0] tsel,
     output logic [3:0] trim_on,
@@ -9,17 +10,22 @@ module ctrl (
     output logic       sel_vp,
     output logic       sel_vp_b,
     output logic       sel_bias,
-    output wire        sel_bias_b
+    output wire        sel_bias_b,
+    output logic       pd,
+    output logic       pd_b
 );
 
     assign trim_on  = trim;
     assign trim_off = ~trim;
 
-    assign sel_vn   = (tsel == 2'b01);
-    assign sel_vp   = (tsel == 2'b10);
-    assign sel_bias = (tsel == 2'b11);
+    assign sel_vn   = en && (tsel == 2'b01);
+    assign sel_vp   = en && (tsel == 2'b10);
+    assign sel_bias = en && (tsel == 2'b11);
 
     assign sel_vn_b = ~sel_vn;
     assign sel_vp_b = ~sel_vp;
+
+    assign pd   = ~en;
+    assign pd_b = en;
 
 endmodule
