@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps ctrl flow typical test signoff pytest pending sweeps budget clean layout layout-png plots
+.PHONY: all deps ctrl flow typical test signoff pytest pending sweeps budget en-pulse clean layout layout-png plots
 
 all: test
 
@@ -72,6 +72,13 @@ clean:
 budget: ctrl
 	$(SIGNOFF) sim signoff/algebraicref.toml budget --corner ss_cold --schematic --samples 30 --out build/budget
 	$(PYTHON) scripts/mismatch_budget.py build/budget/spec/budget/ss_cold_sample_*
+
+# wake-up after power-downs of 10 ns to 1 us at the slowest corners and tt (doc/design_notes.rst)
+en-pulse: ctrl layout
+	@for corner in sf_cold ss_cold tt; do \
+	  $(SIGNOFF) sim signoff/algebraicref.toml en_pulse --corner $$corner --samples 0 --out build/en_pulse/$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/en_pulse_table.py build/en_pulse/*/spec/en_pulse/*
 
 # datasheet curves (doc/*.png) from the records of the last signoff run, RUN naming that run
 plots: deps

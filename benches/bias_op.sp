@@ -4,7 +4,12 @@ bias generator operating point and start-up
 Vsupply supply 0 pwl(0 0 10u {vdd})
 Rsupply supply vdd 1
 
-Xbias vdd 0 pb bias_gen
+* running, power-down controls through 1 kOhm
+VPD drive_pd 0 0
+RPD drive_pd pd 1k
+VPDB drive_pd_b 0 pwl(0 0 10u {vdd})
+RPDB drive_pd_b pd_b 1k
+Xbias vdd 0 pb pd pd_b bias_gen
 
 * pb load: core legs 29, buffer 27, test mux copy 1
 XL1 sink pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -66,20 +71,37 @@ XL56 sink pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58
 XL57 sink pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XNSINK sink sink 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
+* replicas of nb, the kick device and the stacked devices
+* The replicas are placed after the circuit so that it keeps its own mismatch draws. The kit uses mult
+* only to scale the threshold mismatch, so a large mult leaves each replica nominal.
+ENG ng_copy 0 xbias.ng 0 1
+ENB nb_copy 0 xbias.nb 0 1
+EPB pb_copy 0 pb 0 1
+EPM pm_copy 0 xbias.pm 0 1
+ED2 d2_copy 0 xbias.d2 0 1
+EP2 p2_copy 0 xbias.p2 0 1
+EHOLD hold_copy 0 xbias.hold 0 1
+EKICK kick_copy 0 xbias.kick 0 1
+XREPNB nb_copy ng_copy 0 0 sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1e12
+XREPPS ng_copy hold_copy kick_copy vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1e12
+XREPNC2 pm_copy ng_copy d2_copy 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 mult=1e12
+XREPNCB pb_copy ng_copy nb_copy 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 mult=1e12
+XREPPC2 ng_copy pm_copy p2_copy vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=1e12
+
 .control
 set num_threads=1
-save vdd pb xbias.ng xbias.pm xbias.d2 xbias.nb xbias.p2 @m.xbias.xnb.msky130_fd_pr__nfet_01v8[id] @m.xbias.xps.msky130_fd_pr__pfet_01v8[id]
-save @m.xbias.xnc2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xbias.xncb.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xbias.xpc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save vdd pb xbias.ng xbias.pm xbias.d2 xbias.nb xbias.p2 @m.xrepnb.msky130_fd_pr__nfet_01v8[id] @m.xrepps.msky130_fd_pr__pfet_01v8[id]
+save @m.xrepnc2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrepncb.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xreppc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 tran 20n 100u 0 50n
-let ibranch = @m.xbias.xnb.msky130_fd_pr__nfet_01v8[id]
-let istart = abs(@m.xbias.xps.msky130_fd_pr__pfet_01v8[id])
+let ibranch = @m.xrepnb.msky130_fd_pr__nfet_01v8[id]
+let istart = abs(@m.xrepps.msky130_fd_pr__pfet_01v8[id])
 meas tran ibias avg ibranch from=90u to=100u
 meas tran istartup avg istart from=90u to=100u
 
 * saturation margins of the stacked devices at the end of the run
-let m_nc2 = v(xbias.pm) - v(xbias.d2) - abs(@m.xbias.xnc2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let m_ncb = v(pb) - v(xbias.nb) - abs(@m.xbias.xncb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let m_pc2 = v(xbias.p2) - v(xbias.ng) - abs(@m.xbias.xpc2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let m_nc2 = v(xbias.pm) - v(xbias.d2) - abs(@m.xrepnc2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let m_ncb = v(pb) - v(xbias.nb) - abs(@m.xrepncb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let m_pc2 = v(xbias.p2) - v(xbias.ng) - abs(@m.xreppc2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 meas tran margin_nc2 find m_nc2 at=100u
 meas tran margin_ncb find m_ncb at=100u
 meas tran margin_pc2 find m_pc2 at=100u

@@ -3,6 +3,8 @@ AlgebraicRef mismatch contributors at the untrimmed code
 
 * supply ramp and pins, untrimmed code 8, test mux off
 VDD vdd 0 pwl(0 0 10u {vdd})
+VEN drive_en 0 pwl(0 0 10u {vdd})
+REN drive_en en 1k
 VTRIM3 drive_trim3 0 pulse(0 {vdd} 12u 1n 1n 1 2)
 RTRIM3 drive_trim3 trim3 1k
 VTRIM2 drive_trim2 0 0
@@ -21,10 +23,12 @@ CTESTER tpin 0 10p
 CLOAD vref 0 20p
 RLOAD vref 0 1meg
 
-XDUT vdd 0 vref trim3 trim2 trim1 trim0 tsel1 tsel0 tpin algebraicref
+XDUT vdd 0 vref en trim3 trim2 trim1 trim0 tsel1 tsel0 tpin algebraicref
 
 .control
 set num_threads=1
+* NB, MN and MP are read by device name, because the split needs each one's current with its own
+* mismatch and no port or replica carries that. The deck is run on the schematic only (make budget).
 save v(vref) v(xdut.vn) v(xdut.vp) v(xdut.vc) @m.xdut.xbias.xnb.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmp.msky130_fd_pr__pfet_01v8[id]
 tran 50n 150u
 meas tran vref avg v(vref) from=140u to=150u

@@ -1,9 +1,9 @@
 AlgebraicRef wake-up with EN rising in the supply ramp, after 1 ms and after 1 us of power-down
 .include ../ip/algebraicref.spice
 
-* EN rises 5 us into the supply ramp, is low from 100 us to 1100 us and from 1170 us to 1171 us
+* EN rises 5 us into the supply ramp, is low from 100 us to 1100 us and from 1200 us to 1201 us
 VDD vdd 0 pwl(0 0 10u {vdd})
-VEN drive_en 0 pwl(0 0 5u 0 5.01u {vdd/2} 10u {vdd} 100u {vdd} 100.01u 0 1100u 0 1100.01u {vdd} 1170u {vdd} 1170.01u 0 1171u 0 1171.01u {vdd})
+VEN drive_en 0 pwl(0 0 5u 0 5.01u {vdd/2} 10u {vdd} 100u {vdd} 100.01u 0 1100u 0 1100.01u {vdd} 1200u {vdd} 1200.01u 0 1201u 0 1201.01u {vdd})
 REN drive_en en 1k
 VTRIM3 drive_trim3 0 pwl(0 0 10u {vdd})
 RTRIM3 drive_trim3 trim3 1k
@@ -28,7 +28,7 @@ XDUT vdd 0 vref en trim3 trim2 trim1 trim0 tsel1 tsel0 tpin algebraicref
 .control
 set num_threads=1
 save v(vref) v(en) i(vdd)
-tran 20n 1241u 0 0.5u uic
+tran 20n 1301u 0 0.5u uic
 wrdata startup.txt v(vref) v(en)
 * supply current over the last 100 us of the long power-down
 meas tran idd_off avg i(vdd) from=1000u to=1100u

@@ -265,57 +265,88 @@ Waking runs the supply start-up again. When EN rises hold sits at VSS, so XPS
 kicks ng, the multiplier and NB pull pb down, the copy XPC lifts hold and
 the kick turns off. Without XDH hold would not come back down by itself. Its
 two stacked diodes stop conducting near two thresholds, so hold rests high
-enough after a power-down to keep XPS off at ss_cold, and the part would not
-wake.
+enough after a power-down to keep XPS off, and at ss_cold the part does not
+wake (fault ``hold_pulldown_missing``).
 
 A short power-down is the hard case. pb carries about 60 unit gates, some
 70 pF, while ng and hold fall within nanoseconds. If EN rose before pb
-reached VDD, XPC would lift hold again while ng starts from VSS, the kick
+reached VDD, XPC could lift hold again while ng starts from VSS, the kick
 would turn off with the multiplier at zero current, and pb would settle one
-threshold under VDD with hold two diode drops up. XDPB is therefore sized to
-finish inside the shortest power-down. With VSG of 1.6 V at ss_cold it brings
-pb within 0.1 V of VDD in about 170 ns (100 ns at tt, 60 ns at ff_hot). The
-datasheet asks for EN to stay low for at least 1 us, and the wake-up rows
-test exactly that power-down at every corner and crossing.
+threshold under VDD with hold two diode drops up. XDPB is sized to finish
+well inside the shortest power-down that the datasheet allows (EN low for
+1 us). With VSG of 1.6 V it brings pb within 0.1 V of VDD in about 170 ns at
+ss_cold in a design run, and by the card arithmetic about a third slower at
+sf_cold, whose standard-vth pfet is the slowest. ``make en-pulse`` runs
+power-downs of 10 ns to 1 us outside CI, from the operating point at full
+supply. In its run on the schematic blocks and the extracted core every
+width woke, so the wake-up does not depend on XDPB finishing.
 
-When running, the switches' leakage reaches pb, ng, hold and VREF. Each
-off-state current is some picoamperes against a unit current of 0.34 uA,
-and the budget is 0.05 % of VREF at ff_hot. The op row's VREF at ff_hot is
-compared with and without the switches.
+============  =========================================================
+Corner        Wake-up to 1 % after EN low for 10, 20, 50, 100, 200,
+              500 and 1000 ns (us)
+============  =========================================================
+sf_cold       24.1, 25.7, 26.4, 26.8, 27.1, 27.2, 26.8
+ss_cold       31.7, 32.1, 32.4, 32.9, 33.1, 33.0, 32.7
+tt            27.7, 27.8, 28.1, 28.2, 28.3, 28.2, 27.8
+============  =========================================================
 
-Design runs of the schematic (plain ngspice, nominal, before the benches
-below existed) gave a power-down current of 0.72 nA at tt, 0.39 nA at
-ss_cold and 74 nA at ff_hot, the leakage of the lvt units at VSG of zero
-when hot. After a 1 us power-down the wake-up to 1 % took 27 us at tt, 31 us
-at ss_cold and 24 us at ff_hot, longer than after 1 ms (20, 27 and 11 us).
-The kick drives ng close to VDD before hold rises, the bias overshoots, VREF
-rises some 80 mV above its value, and VC recovers through the divider's
-1.2 MOhm on 14.4 pF of filter, about 17 us per e-fold. After 1 ms VC starts
-from zero and the overshoot only charges it sooner.
+When running, the switches' leakage reaches pb, ng, hold and VREF. The
+budget is 0.05 % of VREF at ff_hot (0.27 mV). The op bench's deck of
+a64a533, run on this circuit with EN tied high, gives VREF at ff_hot
+0.5487856 V against 0.5487892 V on a64a533 (3.6 uV, 0.0007 %), and
+0.5366820 V against 0.5366867 V at ff_hot_low (schematic blocks, extracted
+core, nominal).
 
-The benches are as follows:
+The wake-up after 1 us is slower than after a long power-down. The kick
+drives ng close to VDD before hold rises, the bias overshoots, and VREF
+rises some 80 mV above its value. VC comes back through the divider's
+1.16 MOhm on the 4.8 pF of filter, 5.5 us per e-fold at tt and about 8 us
+at ss_cold with res and cap high, while the bias itself settles. After a
+long power-down VC starts from zero and the overshoot only charges it
+sooner.
 
-* ``startup`` runs one transient a sample. The supply ramps in 10 us with EN
-  high and the start-up is judged, EN falls at 70 us for 1 ms, the
-  power-down current is averaged over the last 100 us of it, and the wake-up
-  after EN rises is judged over the next 70 us. The rows on it are the
-  locked start-up row, the start-up at the two crossings, the wake-up at
-  every corner and crossing with 10 mismatch samples, and the power-down
-  current (1 uA at every corner, 0.1 uA at tt).
-* ``wake`` is a short bench at every corner and crossing, without samples.
-  From the operating point EN falls for 1 us and the wake-up is judged, and
-  a second transient ramps the supply with EN rising 5 us into the ramp and
-  judges the settling from the start of the ramp.
-* ``mux_disturb`` walks TSEL through its four words with TPIN held at VSS
-  and then at VDD, and prints how far VREF moves and how long it takes to
-  come back within 0.1 % of its value. The datasheet states it.
+The rows are judged on two benches:
 
-Each wake-up is judged as the start-up is. The final value is the mean of
-the last 10 us before the next change of EN, which must be flat within
-0.5 mV and inside 10 % of 0.55 V, and the settling time is the last time the
-output lies outside 1 % of that value. The planted fault
-``hold_pulldown_missing`` leaves XDH out, which leaves the supply start-up
-untouched and is caught by the 1 us wake-up on the short ``wake`` bench.
+* ``startup`` runs one transient a sample, 10 samples at every corner and
+  crossing. The supply ramps in 10 us with EN high and the start-up is
+  judged over 100 us, EN is low from 100 us to 200 us, and the wake-up is
+  judged over the 100 us after EN rises (rows ``startup``,
+  ``startup_final_value``, ``startup_crossings`` and ``wakeup``).
+* ``wake`` runs at every corner and crossing without samples. EN rises 5 us
+  into the supply ramp, and the settling counts from the start of the ramp
+  (row ``wakeup_in_ramp``). EN is then low from 100 us to 1100 us, the
+  supply current is averaged over the last 100 us of that power-down (rows
+  ``powerdown_current`` and ``powerdown_current_typical``), and the wake-up
+  is judged over the next 100 us (row ``wakeup_after_1ms``). EN is low
+  again for 1 us at 1200 us and the wake-up is judged to 1301 us (row
+  ``wakeup_after_1us``).
+
+``algebraicref/benches/startup_post.py`` cuts the record at the edges of EN.
+The first part is judged as the start-up always was: its final value is the
+mean of its last 10 us, which must be flat within 0.5 mV and inside 10 % of
+0.55 V, and the settling time is the last time VREF lies outside 1 % of it.
+Every later part must come back within 1 % of that same value, with a flat
+last 10 us. A part that does not is printed as its whole length. The fault
+``hold_pulldown_missing`` leaves the supply start-up untouched and is
+caught by ``wakeup_after_1us`` on the short bench.
+
+Test-mux disturbance
+--------------------
+
+The ``mux_disturb`` bench selects VN, VP and the bias copy for 100 us each,
+first with TPIN left at VSS by the tester and then at VDD, and reports the
+largest move of VREF and the time until it is back within 0.1 %. Selecting
+VN onto 10 pF at VSS shares the pin's charge with VN, which collapses and
+recovers on its 1.35 uA, and VC follows through the divider. At ss_cold VREF
+falls by 82 mV and is back within 0.1 % after 45 us in a design run, inside
+the tester's 100 us wait after a select (row ``mux_recovery``).
+
+The first circuit's VN and VP gates had single lvt pfets with their gates at
+VDD when off. At ff_hot a pin left within some tens of millivolts of VDD
+(after the bias copy had charged it) drove subthreshold current through
+them into VN and VP, and VREF stood 2.2 mV high for as long as the pin
+stayed there. Each pfet side is now a tee of two pfets whose middle is
+pulled to VSS while off, so the inner pfet sees VSG of VN or VP less VDD.
 
 Layout
 ------

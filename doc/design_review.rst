@@ -324,3 +324,100 @@ its findings, with the figures of those runs.
        from -20 to 85 C.
      - ``tests/test_model_bench.py``
 
+
+Review of the power-down and the CI time
+----------------------------------------
+
+The plan's third review gave P3 to P5 for this step. The power-down design
+and the CI allocation were then written into the design notes and reviewed
+by reading, by one reviewer, against the specification, the plan and the
+netlists and benches as they stood, with no simulation. Its findings are W1
+to W5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P3
+     - The wake-up cases were judged only by a final value inside 10 %, so a
+       part settling at 80 us would pass. After a short power-down pb, with
+       some 70 pF of unit gates, might not reach VDD before EN rose, leaving
+       the multiplier at zero with the kick off.
+     - serious
+     - Every wake-up is judged as the start-up, 1 % by 50 us, against the
+       value before the power-down. XDPB brings pb within 0.1 V of VDD in
+       about 170 ns at ss_cold, and the datasheet asks for EN low for 1 us.
+       The planted slip leaves out hold's pull-down, which only the wake-up
+       rows catch.
+     - rows ``wakeup``, ``wakeup_after_1ms``, ``wakeup_after_1us``,
+       ``wakeup_in_ramp``; fault ``hold_pulldown_missing``; ``make
+       en-pulse`` (10 ns to 1 us, outside CI)
+   * - P4
+     - op, bias_op, ota_op and the budget deck read devices inside bias_gen,
+       ota and the core by name, which extraction renames.
+     - serious
+     - op, bias and buffer read replicas driven from the blocks' labelled
+       nets (ng, hold, kick, nb, pm, d2, p2 in bias_gen, common in ota). The
+       budget deck keeps its three device probes, because its split needs
+       each diode's own current with its own mismatch draw, which no port
+       or replica carries. It runs only with ``--schematic``, which
+       simulates the schematics after drawing too.
+     - op, bias and buffer at tt and ss_cold on a copy with every device of
+       bias_gen, ota and test_mux renamed and shuffled, equal to every
+       printed digit; ``tests/test_bench_probes.py``
+   * - P5
+     - The new rows would push CI past 120 minutes on a 2-core machine.
+     - serious
+     - Allocation per bench and fault in the design notes; op from the
+       operating point, wake-up folded into the start-up transient, trim
+       walk, fewer loads, weight faults on short benches.
+     - ``time bash .ci/run`` of a64a533 and of this revision, one after the
+       other on one machine (design notes, CI time)
+   * - W1
+     - The model bench's mismatch deck kept the old instance lines of
+       bias_gen and ota, so ngspice rejected it and the model rows, the
+       locked ``model_agreement`` among them, could not be measured.
+     - serious
+     - Lines mended. A static test checks every block instance in the decks
+       and in the decks that the Python benches write against the block's
+       port list.
+     - ``tests/test_block_ports.py``; model bench at every corner
+   * - W2
+     - The allocation counted a weight bench that was not yet in the
+       configuration, gave the start-up bench 77 runs instead of 70, and
+       claimed 60 % against a baseline of 94 CPU-minutes at 57.
+     - serious
+     - The weight bench and the moved row land with the allocation. Run
+       counts are taken from the configuration, and both trees are timed
+       one after the other on a quiet machine.
+     - design notes, CI time
+   * - W3
+     - The 1 us minimum low time of EN was in no document, and nothing was
+       tested below it.
+     - minor
+     - EN, its minimum low time, the power-down current and the wake-up are
+       in the datasheet. ``make en-pulse`` runs power-downs of 10 ns to
+       1 us at sf_cold, ss_cold and tt, and every width wakes within
+       33.1 us.
+     - ``make en-pulse`` (design notes, Power-down)
+   * - W4
+     - Each wake-up was judged over only 70 us, so a part settling at
+       45 us could read as never woken. The notes gave VC 14.4 pF where the
+       netlist has 4.8 pF.
+     - minor
+     - 100 us for each wake-up in both benches. The notes give 4.8 pF and
+       5.5 to 8 us per e-fold.
+     - ``tests/test_bench_scripts.py`` (a wake-up settling at 48 us counts
+       as started)
+   * - W5
+     - The notes described the benches and a leakage check differently from
+       the decks.
+     - minor
+     - The notes were rewritten from the decks and the configuration, and
+       the leakage check names the runs behind it.
+     - design notes, Power-down

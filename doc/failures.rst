@@ -198,3 +198,22 @@ Flow defaults that the logic does not fit
     configuration sets ABC_CLOCK_PERIOD_IN_PS and names buf_2 for the port
     buffers. A core sized by utilisation stopped in pdn with PDN-0185, so
     the die is fixed at 80 um square.
+
+Test-mux gates leaking from a pin left at VDD
+    The first ``mux_disturb`` run at ff_hot could not judge the select of the
+    bias copy. The copy charged the floating pin to 1.968 V, and with the pin
+    that close to VDD the off lvt pfets of the VN and VP gates (w = 3 um,
+    l = 0.5 um, gate at VDD) conducted from the pin into VN and VP. VREF
+    stood 2.2 mV high for as long as the pin stayed there, also with the
+    relay holding the pin at VDD and the mux off. Each pfet side became a
+    tee of two pfets with the middle pulled to VSS while off, and the same
+    run then recovered within 0.1 % after 30.5 us at ff_hot.
+
+Model bench deck left on the old ports
+    When bias_gen and ota gained their power-down ports, the mismatch deck
+    of the model bench kept the old instance lines of both blocks, so
+    ngspice rejected it and the model rows could not be measured. The
+    design review of the power-down found it before a whole run. The lines
+    were mended, and ``tests/test_block_ports.py`` now checks every block
+    instance in the decks and in the decks that the Python benches write
+    against the block's own port list.

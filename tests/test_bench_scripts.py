@@ -103,6 +103,23 @@ def test_en_rising_in_the_ramp_is_judged_from_the_start_of_the_record():
     assert figures["settle_us"] == pytest.approx(5 + 5 * np.log(100), abs=0.1)
 
 
+def test_wake_up_near_the_limit_still_counts_as_started():
+    tau = 48e-6 / np.log(100)
+    times, vref, en = en_record([(100e-6, True, rise(5e-6)), (100e-6, False, lambda t: 0 * t),
+                                 (100e-6, True, rise(tau))])
+    figures = startup_post.judge_record(times, vref, en, ["wake"])
+    assert figures["wake_started"] == 1
+    assert figures["wake_us"] == pytest.approx(48, abs=0.5)
+
+
+def test_power_down_too_short_to_move_vref_wakes_at_once():
+    times, vref, en = en_record([(20e-6, True, lambda t: 0.55 + 0 * t), (10e-9, False, lambda t: 0.55 + 0 * t),
+                                 (100e-6, True, lambda t: 0.55 - 2e-3 * np.exp(-t / 1e-6))], step=5e-9)
+    figures = startup_post.judge_record(times, vref, en, ["pulse"])
+    assert figures["settle_us"] == 0.0
+    assert figures["pulse_started"] == 1 and figures["pulse_us"] == 0.0
+
+
 def test_wake_up_to_another_level_fails():
     times, vref, en = en_record([(100e-6, True, rise(5e-6)), (100e-6, False, lambda t: 0 * t),
                                  (70e-6, True, lambda t: 0.54 * (1 - np.exp(-t / 5e-6)))])

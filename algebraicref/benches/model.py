@@ -362,9 +362,9 @@ def mismatch_deck(run_dir, env, core, point, chunk):
         lines += diode_lines(nmos, pmos, k, f"{point['nmos_diode']:.6e}", f"{point['pmos_diode']:.6e}")
         lines += [
             unit_line(f"XLEG{k}", f"leg{k}", "pb"), f"VLEG{k} leg{k} hold 0",
-            f"XBIAS{k} vdd 0 pb{k} bias_gen", unit_line(f"XCOPY{k}", f"copy{k}", f"pb{k}"), f"VCOPY{k} copy{k} hold 0",
+            f"XBIAS{k} vdd 0 pb{k} 0 vdd bias_gen", unit_line(f"XCOPY{k}", f"copy{k}", f"pb{k}"), f"VCOPY{k} copy{k} hold 0",
             f"XDIV{k} vn vp vc{k} 0 divider",
-            f"XOTA{k} vdd 0 pb inp out{k} out{k} ota", f"RLOAD{k} out{k} 0 1meg",
+            f"XOTA{k} vdd 0 pb inp out{k} out{k} 0 ota", f"RLOAD{k} out{k} 0 1meg",
         ]
     lines += [".control", "set num_threads=1", "op"]
     for k in copies:

@@ -32,7 +32,7 @@ def judge(times, vref, start=None, final=None):
     The tail is the mean of the part's last 10 us. A part whose tail is still moving, or lies
     outside 0.55 V plus or minus 10 %, never started, and its settling time is the whole part.
     The settling time counts from start (the part's first sample by default) to the last time
-    VREF lies outside 1 % of final (the tail by default).
+    VREF lies outside 1 % of final (the tail by default), and is zero for a part that never does.
     """
     times = np.asarray(times, dtype=float)
     vref = np.asarray(vref, dtype=float)
@@ -46,6 +46,8 @@ def judge(times, vref, start=None, final=None):
     inside = abs(level - NOMINAL_V) <= WINDOW * NOMINAL_V
     if not (flat and inside) or abs(level - target) > TOLERANCE * abs(target):
         return 0, (times[-1] - start) * 1e6, level
+    if not np.any(np.abs(vref - target) > TOLERANCE * abs(target)):
+        return 1, 0.0, level
     return 1, measure.settling_time(times, vref, target, TOLERANCE, start=start) * 1e6, level
 
 
