@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from algebraicref import measure, model, tester  # noqa: E402
-from algebraicref.benches import deck  # noqa: E402
+from algebraicref.benches import deck, trim  # noqa: E402
 
 
 def main(run_dir):
@@ -28,8 +28,8 @@ def main(run_dir):
         vp27 = float(np.interp(27.0, temps, vp))
         current = model.pmos_current(readings, code, vp27)
         vov.append(inv_sqrt_beta * math.sqrt(current))
-        sp.append(np.polyfit(temps, vp, 1)[0])
-        sn.append(np.polyfit(temps, vn, 1)[0])
+        sp.append(trim.grid_slope(temps, vp))
+        sn.append(trim.grid_slope(temps, vn))
     kappa_half, dvtp_dt = np.polyfit(np.array(vov) / model.CENTRE_K, sp, 1)
     print(f'    "dvtp_dt": {dvtp_dt:.4e},')
     print(f'    "kappa_p": {2 * kappa_half:.4f},')

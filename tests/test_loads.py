@@ -120,73 +120,86 @@ def test_limit_bad_sweep_fails(loads, margins):
         loads_post.limit(loads, margins)
 
 
-# figures of a load grid
+# figures of the swept loads
 
-RESISTANCES = [1e5, 3e5, 1e6, 1e7, 1e12]
-GRID_CAPS = [1e-12, 5e-12, 20e-12, 50e-12, 200e-12]
-
-
-def margin_grid(cap_at_55, drop=None):
-    """Margins 10 deg per decade of capacitance, 55 deg at cap_at_55[r]; drop[r] lowers one row."""
-    drop = drop or {}
-    return {(rload, cload): float(linear_in_log(np.array(cload), cap_at_55[rload])) - drop.get(rload, 0.0)
-            for rload in RESISTANCES for cload in GRID_CAPS}
+def synthetic(rload, cload, cap_at_55=42e-12, per_decade=5.0):
+    """55 deg at cap_at_55 and 1 MOhm, 10 deg per decade of capacitance, per_decade deg per decade of
+    resistance under 1 MOhm and 1 deg per decade above it."""
+    slope = per_decade if rload <= 1e6 else 1.0
+    return 55 + 10 * math.log10(cap_at_55 / cload) + slope * math.log10(rload / 1e6)
 
 
-def test_grid_figures_have_the_known_limits():
-    caps = {1e5: 0.1e-12, 3e5: 20e-12, 1e6: 40e-12, 1e7: 45e-12, 1e12: 50e-12}
-    figures = loads_post.load_figures(margin_grid(caps))
-    assert figures["pm_rated_deg"] == pytest.approx(55 - 10 * math.log10(20 / 40))
+def margin_set(**options):
+    return {load: synthetic(*load, **options) for load in loads_post.expected_loads()}
+
+
+def test_swept_loads_hold_the_rated_corners_and_the_stated_points():
+    loads = loads_post.expected_loads()
+    assert {(1e6, 1e-12), (1e6, 20e-12), (1e12, 1e-12), (1e12, 20e-12)} <= loads
+    assert (1e6, 30e-12) in loads and (3e5, 20e-12) in loads
+    assert len(loads) == 21
+
+
+def test_figures_have_the_known_limits():
+    figures = loads_post.load_figures(margin_set())
+    assert figures["pm_rated_deg"] == pytest.approx(55 + 10 * math.log10(42 / 20))
     assert figures["pm_min_deg"] == pytest.approx(figures["pm_rated_deg"])
-    assert figures["cload_max_pf"] == pytest.approx(40.0, rel=1e-6)
-    # at 20 pF: 61.0 deg at 1 MOhm, 55.0 deg at 300 kOhm, so the limit sits on 300 kOhm
-    assert figures["rload_min_kohm"] == pytest.approx(300.0, rel=1e-6)
+    assert figures["cload_max_pf"] == pytest.approx(42.0, rel=1e-9)
+    # at 20 pF the margin falls 5 deg a decade from 58.2 deg at 1 MOhm
+    assert figures["rload_min_kohm"] == pytest.approx(1e3 * (20 / 42) ** 2, rel=1e-9)
+    assert figures["pm_30pf_deg"] == pytest.approx(55 + 10 * math.log10(42 / 30))
+    assert figures["pm_300k_deg"] == pytest.approx(figures["pm_rated_deg"] + 5 * math.log10(0.3))
 
 
-@pytest.mark.parametrize("worst_r", [1e6, 1e12])
-def test_grid_takes_the_worst_resistance_in_either_order(worst_r):
-    caps = {1e5: 0.1e-12, 3e5: 10e-12, 1e6: 40e-12, 1e7: 40e-12, 1e12: 40e-12}
-    caps[worst_r] = 30e-12
-    margins = margin_grid(caps)
+def test_limits_move_with_a_factor_of_two():
+    full = loads_post.load_figures(margin_set(cap_at_55=42e-12))
+    half = loads_post.load_figures(margin_set(cap_at_55=21e-12))
+    assert half["cload_max_pf"] == pytest.approx(full["cload_max_pf"] / 2, rel=1e-9)
+    assert half["rload_min_kohm"] == pytest.approx(1e3 * (20 / 21) ** 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [((1e12, 5e-12), (1e7, 1e-12)), ((1e7, 1e-12), (1e12, 5e-12))])
+def test_least_rated_margin_is_found_in_either_order(first, second):
+    margins = margin_set()
+    margins[first], margins[second] = 56.0, 57.0
     forward = loads_post.load_figures(margins)
     backward = loads_post.load_figures(dict(reversed(list(margins.items()))))
-    assert forward["cload_max_pf"] == pytest.approx(30.0, rel=1e-6)
+    assert forward["pm_min_deg"] == 56.0
     assert backward == forward
-    assert forward["pm_min_deg"] == pytest.approx(55 - 10 * math.log10(20 / 30))
 
 
-@pytest.mark.parametrize("worst_c", [1e-12, 20e-12])
-def test_grid_takes_the_worst_capacitance_in_either_order(worst_c):
-    caps = {1e5: 0.5e-12, 3e5: 100e-12, 1e6: 100e-12, 1e7: 100e-12, 1e12: 100e-12}
-    margins = margin_grid(caps)
-    # one rated capacitance keeps exactly 55 deg at 300 kOhm, the others reach 55 deg below it
-    margins[3e5, worst_c] = 55.0
-    margins[1e5, worst_c] = 30.0
-    forward = loads_post.load_figures(margins)
-    backward = loads_post.load_figures(dict(reversed(list(margins.items()))))
-    assert forward["rload_min_kohm"] == pytest.approx(300.0, rel=1e-6)
-    assert backward == forward
+def test_margin_outside_the_rated_range_is_not_taken_for_the_least():
+    margins = margin_set()
+    margins[1e6, 30e-12] = 40.0
+    margins[2e5, 20e-12] = 40.0
+    assert loads_post.load_figures(margins)["pm_min_deg"] == pytest.approx(55 + 10 * math.log10(42 / 20))
 
 
 def test_rated_load_without_loop_fails():
-    margins = margin_grid({rload: 40e-12 for rload in RESISTANCES})
-    margins[1e6, 5e-12] = math.nan
+    margins = margin_set()
+    margins[1e7, 5e-12] = math.nan
     with pytest.raises(ValueError, match="no loop gain"):
         loads_post.load_figures(margins)
 
 
-def test_grid_with_a_hole_fails():
-    margins = margin_grid({rload: 40e-12 for rload in RESISTANCES})
-    del margins[1e7, 50e-12]
+@pytest.mark.parametrize("load", sorted(loads_post.expected_loads()))
+def test_every_missing_load_fails(load):
+    margins = margin_set()
+    del margins[load]
     with pytest.raises(ValueError, match="no record"):
         loads_post.load_figures(margins)
 
 
-def test_grid_without_the_rated_load_fails():
-    margins = {key: value for key, value in margin_grid({rload: 40e-12 for rload in RESISTANCES}).items()
-               if key[1] != 20e-12}
-    with pytest.raises(ValueError, match="rated load"):
+def test_load_outside_the_sweep_fails():
+    margins = margin_set()
+    margins[5e5, 20e-12] = 60.0
+    with pytest.raises(ValueError, match="not loads of the sweep"):
         loads_post.load_figures(margins)
+
+
+def test_crossing_beyond_the_sweep_fails():
+    with pytest.raises(ValueError, match="widen the sweep"):
+        loads_post.load_figures(margin_set(cap_at_55=90e-12))
 
 
 # records written by the deck
@@ -196,12 +209,22 @@ def write_loop(path, loop):
     np.savetxt(path, rows, fmt="%.10e")
 
 
+# second pole at 2 GBW for 20 pF and 1 MOhm, moving as 1/C and falling with the resistance;
+# under 150 kOhm the loop has no gain
+POLE_AT_20PF = {1e12: 2.0, 1e7: 2.0, 1e6: 2.0, 3e5: 1.6, 2e5: 1.2, 1.5e5: 0.9, 1.2e5: None, 1e5: None}
+
+
 def write_records(folder):
-    # second pole at 2 GBW for 20 pF, moving as 1/C; no loop gain at 100 kOhm
-    for rload in RESISTANCES:
-        for cload in GRID_CAPS:
-            loop = two_pole(2 * GBW_HZ * 20e-12 / cload, dc_gain=0.5 if rload == 1e5 else DC_GAIN)
-            write_loop(folder / f"loop_r{rload:g}_c{cload:g}.txt", loop)
+    for rload, cload in loads_post.expected_loads():
+        ratio = POLE_AT_20PF[rload]
+        gain = DC_GAIN if ratio else 0.5
+        loop = two_pole((ratio or 1.0) * GBW_HZ * 20e-12 / cload, dc_gain=gain)
+        write_loop(folder / f"loop_r{rload:g}_c{cload:g}.txt", loop)
+
+
+def crossing(load_a, margin_a, load_b, margin_b):
+    fraction = (margin_a - 55) / (margin_a - margin_b)
+    return math.exp(math.log(load_a) + fraction * (math.log(load_b) - math.log(load_a)))
 
 
 def test_main_reads_the_records_and_prints_the_figures(tmp_path, monkeypatch, capsys):
@@ -212,16 +235,36 @@ def test_main_reads_the_records_and_prints_the_figures(tmp_path, monkeypatch, ca
     printed = dict(re.findall(r"^(\w+) = (\S+)$", out, re.MULTILINE))
     assert float(printed["pm_rated_deg"]) == pytest.approx(hand_margin(2.0), abs=0.1)
     assert float(printed["pm_min_deg"]) == pytest.approx(hand_margin(2.0), abs=0.1)
-    # 20 pF and 50 pF put the pole at 2 and 0.8 GBW, and 55 deg falls between them
-    fraction = (hand_margin(2.0) - 55) / (hand_margin(2.0) - hand_margin(0.8))
-    assert float(printed["cload_max_pf"]) == pytest.approx(20 * 2.5**fraction, abs=0.1)
-    assert float(printed["rload_min_kohm"]) == 300.0
-    assert re.search(r"^100k(\s+-){5}$", out, re.MULTILINE)
+    # at 1 MOhm, 30 pF and 40 pF put the pole at 4/3 and 1 GBW, and 55 deg falls between them
+    cload = crossing(30, hand_margin(4 / 3), 40, hand_margin(1.0))
+    assert float(printed["cload_max_pf"]) == pytest.approx(cload, abs=0.2)
+    # at 20 pF, 200 kOhm and 150 kOhm put it at 1.2 and 0.9 GBW
+    rload = crossing(200, hand_margin(1.2), 150, hand_margin(0.9))
+    assert float(printed["rload_min_kohm"]) == pytest.approx(rload, abs=1.0)
+    assert float(printed["pm_30pf_deg"]) == pytest.approx(hand_margin(4 / 3), abs=0.1)
+    assert float(printed["pm_300k_deg"]) == pytest.approx(hand_margin(1.6), abs=0.1)
+    assert re.search(r"^120k\s+20 pF\s+-$", out, re.MULTILINE)
+
+
+def test_no_loop_gain_ends_the_resistance_range():
+    margins = margin_set()
+    for rload in (2e5, 1.5e5, 1.2e5, 1e5):
+        margins[rload, 20e-12] = math.nan
+    # 300 kOhm keeps 55.6 deg, and the next resistance has no loop
+    assert loads_post.load_figures(margins)["rload_min_kohm"] == pytest.approx(300.0)
 
 
 def test_missing_records_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError, match="no loop_r"):
+        loads_post.main()
+
+
+def test_one_missing_record_fails(tmp_path, monkeypatch):
+    write_records(tmp_path)
+    (tmp_path / "loop_r1e+06_c3e-11.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="no record"):
         loads_post.main()
 
 
@@ -254,10 +297,46 @@ def test_loads_deck_has_the_stability_circuit():
     assert circuit_lines("loads.sp") == circuit_lines("stability.sp")
 
 
-def test_loads_deck_sweeps_the_rated_load():
-    text = (ROOT / "benches" / "loads.sp").read_text()
-    resistances = [float(value) for value in re.search(r"foreach rload (.+)", text).group(1).split()]
-    capacitances = [float(value) for value in re.search(r"foreach cload (.+)", text).group(1).split()]
-    assert loads_post.RATED_RLOAD_OHM in resistances and loads_post.OPEN_OHM in resistances
-    assert loads_post.RATED_CLOAD_F in capacitances
-    assert min(resistances) == 1e4 and min(capacitances) == 1e-12 and max(capacitances) == 200e-12
+def swept_loads(text):
+    """(rload, cload) of every record the deck's control block writes, its foreach loops unrolled."""
+    control = text.split(".control", 1)[1].split(".endc", 1)[0]
+    lines = [line.split() for line in control.splitlines() if line.strip() and not line.strip().startswith("*")]
+    state, written = {}, []
+
+    def run(block, names):
+        index = 0
+        while index < len(block):
+            words = block[index]
+            if words[0] == "foreach":
+                depth, end = 1, index
+                while depth:
+                    end += 1
+                    depth += {"foreach": 1, "end": -1}.get(block[end][0], 0)
+                for value in words[2:]:
+                    run(block[index + 1:end], {**names, words[1]: value})
+                index = end + 1
+                continue
+            expanded = [re.sub(r"\{?\$(\w+)\}?", lambda match: names[match.group(1)], word) for word in words]
+            if expanded[0] == "alter":
+                state[expanded[1]] = float(expanded[2])
+            elif expanded[0] == "wrdata":
+                match = loads_post.RECORD.match(expanded[1])
+                load = (float(match.group(1)), float(match.group(2)))
+                assert load == (state["RLOAD"], state["CLOAD"])
+                written.append(load)
+            index += 1
+
+    run(lines, {})
+    return written
+
+
+def test_loads_deck_writes_each_swept_load_once():
+    written = swept_loads((ROOT / "benches" / "loads.sp").read_text())
+    assert sorted(written) == sorted(loads_post.expected_loads())
+
+
+def test_unrolled_deck_sees_a_record_named_after_the_wrong_load():
+    text = (ROOT / "benches" / "loads.sp").read_text().replace("alter RLOAD $rload", "alter RLOAD 1e6", 1)
+    text = text.replace("foreach rload 1e6", "foreach rload 2e6", 1)
+    with pytest.raises(AssertionError):
+        swept_loads(text)

@@ -14,6 +14,14 @@ FLOOR_DEG = 55.0
 RATED_CLOAD_F = 20e-12
 RATED_RLOAD_OHM = 1e6
 OPEN_OHM = 1e12
+STATED_CLOAD_F = 30e-12
+STATED_RLOAD_OHM = 300e3
+
+# swept loads, the rated edges and each worst edge carried past its 55 degree crossing
+EDGE_OHM = (RATED_RLOAD_OHM, 1e7, OPEN_OHM)
+EDGE_F = (1e-12, 5e-12, 10e-12, RATED_CLOAD_F)
+CAPACITANCE_CROSSING_F = (STATED_CLOAD_F, 40e-12, 50e-12, 70e-12)
+RESISTANCE_CROSSING_OHM = (1e5, 1.2e5, 1.5e5, 2e5, STATED_RLOAD_OHM)
 RECORD = re.compile(r"^loop_r([^_]+)_c([^_]+)\.txt$")
 
 
@@ -59,42 +67,46 @@ def limit(loads, margins, floor=FLOOR_DEG):
     raise ValueError(f"the margin stays above {floor} deg up to the last load {values[-1]:.4g}, so widen the sweep")
 
 
-def grid(margins):
-    """Sorted resistances and capacitances of a full {(rload, cload): margin} grid."""
-    resistances = sorted({rload for rload, _ in margins})
-    capacitances = sorted({cload for _, cload in margins})
-    missing = [(rload, cload) for rload in resistances for cload in capacitances if (rload, cload) not in margins]
+def expected_loads():
+    """Every (rload, cload) that the deck sweeps."""
+    loads = {(rload, cload) for rload in EDGE_OHM for cload in EDGE_F}
+    loads |= {(RATED_RLOAD_OHM, cload) for cload in CAPACITANCE_CROSSING_F}
+    loads |= {(rload, RATED_CLOAD_F) for rload in RESISTANCE_CROSSING_OHM}
+    return loads
+
+
+def check_loads(margins):
+    missing = sorted(expected_loads() - set(margins))
     if missing:
-        raise ValueError(f"{len(missing)} loads of the grid have no record, the first r={missing[0][0]:g} c={missing[0][1]:g}")
-    return resistances, capacitances
+        raise ValueError(f"{len(missing)} loads have no record, the first r={missing[0][0]:g} c={missing[0][1]:g}")
+    extra = sorted(set(margins) - expected_loads())
+    if extra:
+        raise ValueError(f"{len(extra)} records are not loads of the sweep, the first r={extra[0][0]:g} c={extra[0][1]:g}")
 
 
 def load_figures(margins):
-    """Figures of a {(rload_ohm, cload_f): margin_deg} grid.
+    """Figures of a {(rload_ohm, cload_f): margin_deg} set holding exactly the swept loads.
 
-    The rated range is every capacitance up to 20 pF with every resistance
-    from 1 MOhm to open. The capacitance limit is the worst over the rated
-    resistances and the resistance limit the worst over the rated
-    capacitances.
+    The rated range is 1 to 20 pF with 1 MOhm to open, and its edges are swept. The capacitance
+    limit is taken at 1 MOhm and the resistance limit at 20 pF, the worst edges of that range.
     """
-    resistances, capacitances = grid(margins)
-    rated_r = [rload for rload in resistances if rload >= RATED_RLOAD_OHM]
-    rated_c = [cload for cload in capacitances if cload <= RATED_CLOAD_F]
-    if (RATED_RLOAD_OHM, RATED_CLOAD_F) not in margins:
-        raise ValueError("the grid has no record at the rated load, 20 pF and 1 MOhm")
-
-    rated = [margins[rload, cload] for rload in rated_r for cload in rated_c]
+    check_loads(margins)
+    rated = [margin for (rload, cload), margin in margins.items()
+             if rload >= RATED_RLOAD_OHM and cload <= RATED_CLOAD_F]
     if any(math.isnan(value) for value in rated):
         raise ValueError("the buffer has no loop gain at a rated load")
 
-    cload_limits = [limit(capacitances, [margins[rload, cload] for cload in capacitances]) for rload in rated_r]
-    descending = resistances[::-1]
-    rload_limits = [limit(descending, [margins[rload, cload] for rload in descending]) for cload in rated_c]
+    capacitances = sorted(cload for rload, cload in margins if rload == RATED_RLOAD_OHM)
+    resistances = sorted((rload for rload, cload in margins if cload == RATED_CLOAD_F), reverse=True)
+    cload_limit = limit(capacitances, [margins[RATED_RLOAD_OHM, cload] for cload in capacitances])
+    rload_limit = limit(resistances, [margins[rload, RATED_CLOAD_F] for rload in resistances])
     return {
         "pm_rated_deg": margins[RATED_RLOAD_OHM, RATED_CLOAD_F],
         "pm_min_deg": measure.worst(rated, "min"),
-        "cload_max_pf": measure.worst(cload_limits, "min") * 1e12,
-        "rload_min_kohm": measure.worst(rload_limits, "max") / 1e3,
+        "cload_max_pf": cload_limit * 1e12,
+        "rload_min_kohm": rload_limit / 1e3,
+        "pm_30pf_deg": margins[RATED_RLOAD_OHM, STATED_CLOAD_F],
+        "pm_300k_deg": margins[STATED_RLOAD_OHM, RATED_CLOAD_F],
     }
 
 
@@ -117,13 +129,11 @@ def read_margins(run_dir):
 
 
 def table(margins):
-    resistances, capacitances = grid(margins)
-    lines = ["phase margin (deg), rows rload, columns cload (pF), '-' where the loop gain stays below 1",
-             "rload    " + "".join(f"{cload * 1e12:>7g}" for cload in capacitances)]
-    for rload in resistances[::-1]:
+    lines = ["phase margin (deg) at each swept load, '-' where the loop gain stays below 1"]
+    for rload in sorted({rload for rload, _ in margins}, reverse=True):
         name = "open" if rload >= OPEN_OHM else f"{rload / 1e3:g}k"
-        cells = "".join("      -" if math.isnan(margins[rload, cload]) else f"{margins[rload, cload]:7.1f}"
-                        for cload in capacitances)
+        cells = "".join(f"{cload * 1e12:>6g} pF " + ("    -" if math.isnan(margin) else f"{margin:5.1f}")
+                        for (resistance, cload), margin in sorted(margins.items()) if resistance == rload)
         lines.append(f"{name:<9}{cells}")
     return lines
 
@@ -138,6 +148,8 @@ def main():
     print(f"pm_min_deg = {figures['pm_min_deg']:.2f}")
     print(f"cload_max_pf = {figures['cload_max_pf']:.1f}")
     print(f"rload_min_kohm = {figures['rload_min_kohm']:.1f}")
+    print(f"pm_30pf_deg = {figures['pm_30pf_deg']:.2f}")
+    print(f"pm_300k_deg = {figures['pm_300k_deg']:.2f}")
     return 0
 
 
