@@ -298,9 +298,9 @@ filter, and is within 1% at 27 us to 29 us at tt.
 Output buffer load limits
 -------------------------
 
-The load bench sweeps the load capacitance from 1 pF to 200 pF and the load
-resistance from 10 kOhm to open and measures the phase margin of the broken
-loop at each point. Over the rated load (up to 20 pF with 1 MOhm or more) the
+The load bench measures the phase margin of the broken loop at 1, 5, 10 and
+20 pF with 1 MOhm, 10 MOhm and an open output, at 30 to 70 pF with 1 MOhm,
+and at 300 kOhm down to 100 kOhm with 20 pF. Over the rated load (up to 20 pF with 1 MOhm or more) the
 worst phase margin is 64.4 degrees (ss_cold_res_low at 20 pF and 1 MOhm).
 
 =================  ===============  ==========================  ===========================

@@ -101,8 +101,13 @@ Trim
 The predicted slope follows the square root of the PMOS current, so the steps
 shrink from code 0 to code 15, and the base leg of ten units keeps the first
 step under 20 ppm/C. The ``trim`` bench sweeps all 16 codes at each corner's
-supply, with slopes in ppm/C of VREF from a straight-line fit over -20 to
-85 C. The leg margin is VSD less VDSsat of the PMOS legs at code 15 at the
+supply on six points of the 2.5 C grid (-20, -5, 25, 27.5, 70 and 85 C). The
+box TC on those points can never exceed a code's TC on the whole grid, so
+the bench sweeps the whole grid only at the procedure's code and at each
+code whose coarse TC lies under the least whole-grid TC found so far, which
+finds the best of all 16 codes whatever shape the TC takes over the codes.
+Slopes are in ppm/C of VREF from a straight-line fit over -20 to 85 C, taken
+through the six points' interpolating polynomial. The leg margin is VSD less VDSsat of the PMOS legs at code 15 at the
 corner's own supply and temperature, the least over ten mismatch samples
 (``headroom`` bench, read on replica legs because the extraction renames the
 core's devices).

@@ -217,3 +217,15 @@ Model bench deck left on the old ports
     were mended, and ``tests/test_block_ports.py`` now checks every block
     instance in the decks and in the decks that the Python benches write
     against the block's own port list.
+
+TC helped by the test pin's leakage
+    With the pfet tees in the test mux, the TC after trim rose from 12.38 to
+    14.21 ppm/C at fs_cold (1.6 V) and from 15.22 to 15.83 ppm/C at
+    ff_hot_low with the same codes and readings. In the first circuit the
+    floating pin settled near 1.43 V at fs_cold and 85 C and pushed 1.8 nA
+    through the VN gate's single lvt pfet into VN, 0.13 % of the NMOS
+    branch, which raised VN by 0.42 mV at the hot end and flattened it. The
+    tees remove that path, and the nfet side got a tee too, with its middle
+    held at VDD while off, so that a pin held at VSS cannot reach VN or VP
+    through an nfet at VGS of zero either. The higher figure is the
+    circuit's own and stays far under 150 ppm/C.
