@@ -3,7 +3,8 @@ AlgebraicRef: 0.55 V all-MOS voltage reference for SKY130
 
 AlgebraicRef is a 0.55 V voltage reference IP for the SKY130 process that
 needs no bipolar device. It runs from 1.6 V to 1.98 V over -20 C to 85 C,
-draws 18.4 uA and drives 20 pF in parallel with 1 MOhm. A diode-connected
+draws 18.4 uA (0.74 nA when powered down through EN) and drives 20 pF in
+parallel with 1 MOhm. A diode-connected
 nfet_01v8 and a diode-connected pfet_01v8 run near their zero temperature
 coefficient currents, a res_high_po divider sums their gate voltages so that
 their drifts cancel, and a unity-gain buffer drives the output. A 4-bit
@@ -17,22 +18,24 @@ voltages and a copy of the bias current.
 Parameter (all corners and crossings)      Value               Source
 =========================================  ==================  ================
 Output voltage, untrimmed, tt              0.5503 V            extracted core
-Temperature coefficient after trim (box)   15.2 ppm/C at most  extracted core
+Temperature coefficient after trim (box)   15.8 ppm/C at most  extracted core
 Output voltage after trim, -20 to 85 C     0.5367 to 0.5624 V  extracted core
 Supply current, tt                         18.4 uA             extracted core
 PSRR at 10 kHz                             38.1 dB at least    extracted core
 Output noise, 10 Hz to 100 kHz             84.3 uVrms at most  extracted core
-Start-up to 1%                             41.4 us at most     extracted core
+Start-up to 1%                             41.3 us at most     extracted core
+Supply current in power-down, tt           0.74 nA             extracted core
+Wake-up from EN to 1%                      34.4 us at most     extracted core
 =========================================  ==================  ================
 
 Every figure in this datasheet comes from ``signoff run
-signoff/algebraicref.toml`` of commit 96a5c49 (SIGNOFF OPEN, only the rows
+signoff/algebraicref.toml`` of commit 6c8cf29 (SIGNOFF OPEN, only the rows
 of ``signoff/pending`` fail), with the core (ztc_core) extracted from its
 layout with its wiring capacitance and the other blocks simulated from their
 schematics. It is written "extracted core" below. Figures of the model come
 from the model bench of the same run and are written "model". The curves
 are drawn by ``scripts/datasheet_plots.py`` from the records of that run
-(``make plots RUN=96a5c49``), and each names the run under its axes.
+(``make plots RUN=6c8cf29``), and each names the run under its axes.
 
 Block diagram
 -------------
@@ -49,6 +52,7 @@ Block diagram
             +-------------+  SEL_*  +-----+------+          |
   TSEL[1:0]>|    ctrl     |-------->|  test_mux  |<---------+
   TRIM[3:0]>| (kit cells) |         | 3 TGs      |----> TPIN (tester, 10 pF)
+       EN -->|             |--> PD, PD_B to bias_gen and ota
             +-------------+         +------------+
 
 The bias generator is a weak-inversion beta multiplier whose resistor-ratio
@@ -65,10 +69,12 @@ Pin        Direction  Description
 =========  =========  ============================================================
 VDD        supply     1.6 V to 1.98 V
 VSS        ground
-VREF       output     0.55 V reference, for 20 pF in parallel with 1 MOhm
+VREF       output     0.55 V reference, for 20 pF in parallel with 1 MOhm; pulled to
+                      VSS when EN is low
+EN         input      high: the reference runs; low: power-down. CMOS levels of VDD
 TRIM[3:0]  input      static trim code, CMOS levels of VDD; code 8 untrimmed
 TSEL[1:0]  input      test select: 00 off, 01 VN, 10 VP, 11 bias copy
-TPIN       analog     tester pin, high impedance when TSEL is 00
+TPIN       analog     tester pin, high impedance when TSEL is 00 or EN is low
 =========  =========  ============================================================
 
 Operating conditions
@@ -83,6 +89,7 @@ Output load                     20 pF in parallel with 1 MOhm (rated), see
                                 the load limits below
 Tester load on TPIN             10 pF
 Trim and select inputs          static during operation
+EN low time                     at least 1 us
 ==============================  ===========================================
 
 The corners are the five of the specification (tt at 1.8 V and 27 C, ss and
@@ -117,16 +124,16 @@ is tt. The output load is 20 pF in parallel with 1 MOhm unless stated.
      - extracted core
    * - Output voltage, untrimmed, 3-sigma
      - ss_cold, 30 mismatch samples
-     - 0.5433
+     - 0.5438
      -
-     - 0.5639
+     - 0.5628
      - V
      - extracted core
    * - Output voltage, untrimmed, 3-sigma at every corner
      - 30 mismatch samples a corner
-     - 0.5267
+     - 0.5273
      -
-     - 0.5711
+     - 0.5700
      - V
      - extracted core
    * - Output voltage after trim
@@ -139,8 +146,8 @@ is tt. The output load is 20 pF in parallel with 1 MOhm unless stated.
    * - Temperature coefficient after trim (box)
      - -20 to 85 C, at 1.6, 1.8 and 1.98 V
      - 1.6
-     - 6.6
-     - 15.2
+     - 6.7
+     - 15.8
      - ppm/C
      - extracted core
    * - Line regulation
@@ -166,9 +173,31 @@ is tt. The output load is 20 pF in parallel with 1 MOhm unless stated.
      - extracted core
    * - Start-up time to 1% of final value
      - 10 us supply ramp, 10 mismatch samples a corner
-     - 20.5
-     - 28.6
-     - 41.4
+     - 19.9
+     - 28.7
+     - 41.3
+     - us
+     - extracted core
+   * - Supply current in power-down
+     - EN low, last 100 us of 1 ms
+     - 0.40
+     - 0.74
+     - 73.0
+     - nA
+     - extracted core
+   * - Wake-up time to 1% of the value before power-down
+     - EN rising at a steady supply, after 100 us, 1 ms or 1 us of
+       power-down; 10 mismatch samples a corner after 100 us
+     - 12.0
+     - 22.5
+     - 34.4
+     - us
+     - extracted core
+   * - Start-up time with EN rising 5 us into the supply ramp
+     - from the start of the 10 us ramp
+     - 20.6
+     - 27.6
+     - 40.6
      - us
      - extracted core
    * - Output noise
@@ -181,8 +210,8 @@ is tt. The output load is 20 pF in parallel with 1 MOhm unless stated.
    * - Test pin error
      - 100 us after select, 85 C, 10 pF
      -
-     - 0.003
-     - 0.021
+     - 0.002
+     - 0.024
      - mV
      - extracted core
    * - Buffer phase margin
@@ -215,9 +244,9 @@ is tt. The output load is 20 pF in parallel with 1 MOhm unless stated.
      - extracted core
    * - Model against transistors
      - -20 to 85 C at the procedure's code
-     - 0.013
+     - 0.014
      - 0.019
-     - 0.038
+     - 0.041
      - %
      - model
    * - Model noise against .noise
@@ -230,10 +259,9 @@ is tt. The output load is 20 pF in parallel with 1 MOhm unless stated.
 
 Line regulation misses the project's own bound of 1 %/V at four of the seven
 corners. It is listed in ``signoff/pending`` with its three attempts. The
-3-sigma spread at every corner is a stretch figure and reaches 1.3 mV below
-0.528 V at ff_hot_low. The start-up time at the two crossings (41.4 us at
-ff_hot_low) lies outside the five corners of the start-up row, whose worst
-is 39.9 us at ss_cold.
+3-sigma spread at every corner is a stretch figure and reaches 0.7 mV below
+0.528 V at ff_hot_low. The start-up time at the two crossings (41.3 us at
+ff_hot_low) is held to 50 us by a row of its own, as is every wake-up.
 
 Supply current by corner:
 
@@ -269,8 +297,8 @@ from the bias current and from the mirror legs' own output conductance.
 VREF at 27 C rises about 2.3 mV a code. The output slope rises 15 ppm/C from
 code 0 to code 1 and 9 ppm/C from code 14 to code 15, because the PMOS slope
 follows the square root of the branch current. Over the corners it runs from
--116.5 ppm/C at code 0 to +96.2 ppm/C at code 15, and the best code lies
-between 5 and 10.
+-116.9 ppm/C at code 0 to +95.8 ppm/C at code 15, and the best code lies
+between 6 and 10.
 
 .. image:: psrr.png
 
@@ -294,6 +322,38 @@ about 1.5 V, and the buffer's output source turns on before its second stage
 takes the load, so VREF runs about 0.1 V ahead of VC for a microsecond. VREF
 then follows VC, which charges through the divider's 1.1 MOhm into the VC
 filter, and is within 1% at 27 us to 29 us at tt.
+
+Power-down
+----------
+
+EN low powers the reference down. The bias generator's mirror gate is pulled
+to VDD, which turns off every mirrored current, the multiplier is stopped,
+VREF is pulled to VSS by a small nfet so the load never floats, and TPIN is
+high impedance whatever TSEL is. TRIM and TSEL may change while EN is low.
+When EN rises the start-up runs again, and VREF returns within 1 % of its
+value before the power-down. EN must stay low for at least 1 us. Shorter
+pulses of 10 ns to 500 ns also woke the part within 33.1 us at sf_cold,
+ss_cold and tt in a run outside CI (``make en-pulse``).
+
+=================  ===========  ============  ============  ===========  ============
+Corner             Supply in    Wake-up       Wake-up       Wake-up      EN rising in
+                   power-down   after 100 us  after 1 ms    after 1 us   the ramp
+                   (nA)         (us, 10       (us)          (us)         (us from
+                                samples)                                 ramp start)
+=================  ===========  ============  ============  ===========  ============
+tt                 0.74         21.2 to 22.5  23.0          27.8         27.6
+ss_cold            0.41         28.0 to 29.5  29.6          32.7         38.8
+ff_hot             73.0         12.0 to 13.2  13.7          24.9         20.6
+sf_cold            0.40         22.7 to 23.8  24.0          26.8         34.0
+fs_cold            0.68         23.2 to 24.2  24.7          26.2         30.1
+ss_cold_res_low    0.41         13.5 to 14.4  14.3          24.0         24.4
+ff_hot_low         70.0         32.9 to 33.8  34.4          32.7         40.6
+=================  ===========  ============  ============  ===========  ============
+
+The power-down current is the leakage of the mirror units with VSG of zero,
+largest when hot. After a short power-down the bias overshoots on waking
+and VREF rises some 80 mV before it settles, so the wake-up after 1 us takes
+longer than after 1 ms at most corners.
 
 Output buffer load limits
 -------------------------
@@ -325,8 +385,8 @@ Trim and test
 -------------
 
 The trim corrects the temperature coefficient only. It is set once, at test,
-from readings at 1.8 V and 27 C, by the model's trim search. The sequence is
-held in ``algebraicref/tester.py``:
+from readings at 1.8 V and 27 C, by the model's trim search, with EN held
+high throughout. The sequence is held in ``algebraicref/tester.py``:
 
 ====  ==========================  =====  =====  ==================  ============
 Step  Reading                     TSEL   TRIM   TPIN                Wait before
@@ -340,8 +400,8 @@ Step  Reading                     TSEL   TRIM   TPIN                Wait before
 6     write the picked code       00     code   off
 ====  ==========================  =====  =====  ==================  ============
 
-The waits are those of the start-up row (50 us) and of the test pin row
-(100 us after a select). The trim search (``algebraicref/model.py``):
+The waits are those of the start-up row (50 us, counted from the later of
+the supply and EN) and of the test pin row (100 us after a select). The trim search (``algebraicref/model.py``):
 
 1. The PMOS diode current at each read code is the code's leg count times
    I_u, less the divider's draw (VP - VREF)/R2 with R2 of 47 unit segments.
@@ -361,24 +421,35 @@ picks, against the best of all 16 codes from a temperature sweep of each:
 Corner             Code  Best  TC at code      TC at best      Codes over 10
                                 (ppm/C)         (ppm/C)         mismatch samples
 =================  ====  ====  ==============  ==============  ===================
-tt                 7     8     6.62            5.56            7 to 9
-ss_cold            9     10    11.92           7.55            8 to 10
-ff_hot             6     5     7.71            7.17            5 to 7
-sf_cold            7     8     8.84            4.96            6 to 8
-fs_cold            8     9     12.38           7.90            7 to 9
-ss_cold_res_low    7     7     5.28            5.28            6 to 8
-ff_hot_low         8     9     15.22           4.75            7 to 9
+tt                 7     8     6.74            5.54            7 to 9
+ss_cold            9     10    11.96           7.55            8 to 10
+ff_hot             6     6     7.17            7.17            5 to 7
+sf_cold            7     8     8.92            4.95            6 to 8
+fs_cold            8     9     14.21           9.57            7 to 9
+ss_cold_res_low    7     7     5.27            5.27            6 to 8
+ff_hot_low         8     9     15.83           5.33            7 to 9
 =================  ====  ====  ==============  ==============  ===================
 
 The TC figures are at each corner's own supply from the trim bench. The
 procedure's code costs at most 10.5 ppm/C against the best code.
+
+Selecting a node moves VREF. The pin's 10 pF shares its charge with VN or
+VP, the diode recovers on its own current and VC follows through the
+divider. With the pin left at VSS or at VDD before a select, VREF moves by
+up to 61 mV (ff_hot_low) to 100 mV (ss_cold_res_low) and is back within
+0.1 % after 32 us to 47 us (``mux_disturb`` bench, every corner). The
+readings above are taken 100 us after a select, so they are not disturbed,
+but VREF is not a reference while TSEL changes. With TSEL at 00 the pin
+reaches neither VN nor VP at any level, because each side of their gates is
+a tee whose middle is held at the far rail.
 
 Control logic
 -------------
 
 ``rtl/ctrl.sv`` decodes the pins into the switch controls. TRIM drives the
 trim legs' gate switches directly (trim_on equal to TRIM, trim_off its
-complement), and TSEL closes at most one transmission gate of the test mux:
+complement), EN gives the power-down controls pd and pd_b, and TSEL closes
+at most one transmission gate of the test mux while EN is high:
 
 ====  =========================================
 TSEL  Selected on TPIN
@@ -390,13 +461,13 @@ TSEL  Selected on TPIN
 ====  =========================================
 
 The logic is taken through the stock OpenROAD flow on sky130hd (``flow/``)
-into 30 cells on an 80 um square die, and ``ip/ctrl.spice`` is typed out
-from the routed netlist. Its self-checking testbench checks all 64 input
-words with 0 failures, and the reset test in Icarus leaves no unknown or
+into 34 cells on an 80 um square die, and ``ip/ctrl.spice`` is typed out
+from the routed netlist. Its self-checking testbench checks all 128 input
+words of EN, TRIM and TSEL with 0 failures, and the reset test in Icarus leaves no unknown or
 floating output after a legal word. With a 100 ns virtual clock, input and
-output delays of 30 ns and a 5% derate, the worst slack is 0.463 ns at the
-slow corner and 0.171 ns at the fast corner (both hold, the setup slack is
-39.0 ns and 39.7 ns), with no routing or DRC violation.
+output delays of 30 ns and a 5% derate, the worst slack is 0.468 ns at the
+slow corner and 0.172 ns at the fast corner (both hold, the setup slack is
+39.0 ns and 39.6 ns), with no routing or DRC violation.
 
 Model
 -----
@@ -417,20 +488,20 @@ Corner             Error at    Error at       Slope error  Noise      Noise
                                and other                   (uVrms)    (uVrms)
                                supply (%)
 =================  ==========  =============  ===========  =========  =========
-tt                 0.019       0.022          0.59         79.5       78.9
-ss_cold            0.021       0.050          0.85         74.7       72.2
-ff_hot             0.013       0.077          1.34         84.8       84.3
+tt                 0.019       0.022          0.57         79.5       78.9
+ss_cold            0.021       0.050          0.83         74.7       72.2
+ff_hot             0.014       0.078          1.36         84.8       84.3
 sf_cold            0.025       0.095          1.81         74.4       74.3
-fs_cold            0.038       0.045          2.49         74.3       73.8
-ss_cold_res_low    0.025       0.065          0.86         77.4       74.7
-ff_hot_low         0.021       0.046          0.60         82.4       81.6
+fs_cold            0.041       0.045          2.53         74.3       73.8
+ss_cold_res_low    0.025       0.065          0.85         77.4       74.7
+ff_hot_low         0.021       0.046          0.61         82.4       81.6
 =================  ==========  =============  ===========  =========  =========
 
 The model's mismatch terms of the untrimmed output at tt, one sigma, are
-2.87 mV from the bias current (2.8 % sigma), 1.35 mV from the buffer
-offset, 1.03 mV and 0.69 mV from the PMOS and NMOS diodes, 0.34 mV and
-0.10 mV from the NMOS and PMOS mirror legs and 0.23 mV from the divider,
-3.43 mV in all against 3.26 mV over the 30 samples of the op bench. VREF
+2.94 mV from the bias current (2.9 % sigma), 1.30 mV from the buffer
+offset, 1.02 mV and 0.74 mV from the PMOS and NMOS diodes, 0.35 mV and
+0.11 mV from the NMOS and PMOS mirror legs and 0.25 mV from the divider,
+3.48 mV in all against 2.98 mV over the 30 samples of the op bench. VREF
 moves 0.22 V and 0.25 V per volt of the NMOS and PMOS thresholds and 102 mV
 per e-fold of bias current at tt.
 
@@ -438,6 +509,7 @@ Layout
 ------
 
 The core is drawn in 32,603 um^2 with 2.13 pF of wiring. The bias
-generator, buffer and test mux are not drawn yet.
+generator, buffer, test mux and control logic are not drawn into the macro
+yet.
 
 .. image:: ztc_core_layout.png

@@ -2,7 +2,7 @@ Design notes
 ============
 
 Figures in this file come from ``signoff run signoff/algebraicref.toml`` of
-commit 96a5c49 with the core extracted from its layout (capacitance only) and
+commit 6c8cf29 with the core extracted from its layout (capacitance only) and
 the other blocks as schematics, unless a paragraph names another run. DC
 figures are the same on the schematic, because the extraction adds
 capacitance only.
@@ -116,13 +116,13 @@ core's devices).
 Corner             VN (V)  VP (V)  Untrimmed  Code 0  Code 15  Largest  Leg
                                    slope                       step     margin
 =================  ======  ======  =========  ======  =======  =======  ======
-tt                 1.0394  1.2756  6.2        -95.0   72.5     15.1     0.371
-ss_cold            1.0170  1.3099  -17.5      -116.5  47.3     14.8     0.167
-ff_hot             1.0787  1.2333  28.9       -73.6   96.2     15.3     0.556
-sf_cold            0.9636  1.3624  4.2        -97.8   71.5     15.2     0.110
-fs_cold            1.0283  1.2582  -8.1       -110.3  57.9     15.3     0.205
-ss_cold_res_low    1.0359  1.3233  14.0       -85.1   79.0     14.8     0.149
-ff_hot_low         1.0476  1.2129  -13.4      -116.5  53.9     15.4     0.204
+tt                 1.0394  1.2756  6.2        -95.1   72.4     15.1     0.373
+ss_cold            1.0170  1.3099  -17.5      -116.5  47.3     14.8     0.168
+ff_hot             1.0786  1.2333  28.5       -74.1   95.8     15.3     0.558
+sf_cold            0.9636  1.3624  4.2        -97.9   71.5     15.2     0.111
+fs_cold            1.0283  1.2582  -9.6       -111.8  56.4     15.4     0.207
+ss_cold_res_low    1.0359  1.3233  13.9       -85.1   78.9     14.8     0.151
+ff_hot_low         1.0476  1.2129  -13.9      -116.9  53.5     15.4     0.206
 =================  ======  ======  =========  ======  =======  =======  ======
 
 Tester procedure
@@ -147,13 +147,13 @@ picked for ten samples):
 Corner             Procedure  Best code  TC after    Codes over
                    code                  trim        mismatch
 =================  =========  =========  ==========  ===============
-tt                 7          8          12.4        7 to 9
-ss_cold            9          10         11.9        8 to 10
-ff_hot             6          5          7.7         5 to 7
-sf_cold            7          8          8.8         6 to 8
-fs_cold            8          9          12.4        7 to 9
+tt                 7          8          12.5        7 to 9
+ss_cold            9          10         12.0        8 to 10
+ff_hot             6          6          7.2         5 to 7
+sf_cold            7          8          8.9         6 to 8
+fs_cold            8          9          14.2        7 to 9
 ss_cold_res_low    7          7          13.2        6 to 8
-ff_hot_low         8          9          15.2        7 to 9
+ff_hot_low         8          9          15.8        7 to 9
 =================  =========  =========  ==========  ===============
 
 Untrimmed spread and mismatch budget
@@ -165,17 +165,17 @@ The untrimmed VREF and its 3-sigma over 30 samples:
 Corner             VREF (V)  3-sigma (V)          Line reg.    PSRR
                                                   (%/V)        (dB)
 =================  ========  ===================  ===========  ======
-tt                 0.5503    0.5404 to 0.5600     1.05         39.9
-ss_cold            0.5537    0.5433 to 0.5639     1.12         38.1
-ff_hot             0.5488    0.5392 to 0.5581     0.99         39.3
-sf_cold            0.5545    0.5442 to 0.5645     1.11         38.9
-fs_cold            0.5435    0.5339 to 0.5527     1.00         39.5
-ss_cold_res_low    0.5613    0.5512 to 0.5711     1.17         38.4
-ff_hot_low         0.5367    0.5267 to 0.5465     0.95         39.4
+tt                 0.5503    0.5410 to 0.5589     1.05         39.9
+ss_cold            0.5537    0.5438 to 0.5628     1.12         38.1
+ff_hot             0.5488    0.5397 to 0.5570     0.99         38.8
+sf_cold            0.5545    0.5447 to 0.5635     1.11         38.9
+fs_cold            0.5435    0.5343 to 0.5518     1.00         39.5
+ss_cold_res_low    0.5613    0.5517 to 0.5700     1.17         38.4
+ff_hot_low         0.5367    0.5273 to 0.5453     0.95         39.0
 =================  ========  ===================  ===========  ======
 
 The stretch row of the untrimmed 3-sigma at every corner misses at
-ff_hot_low (0.5267 V, 1.3 mV low). The run of 0439161, whose circuit differs
+ff_hot_low (0.5273 V, 0.7 mV low; 0.5267 V in the run of 96a5c49). The run of 0439161, whose circuit differs
 only in the control logic's netlist, gave 0.5247 V there and 0.5737 V at
 ss_cold_res_low, because a netlist with other devices draws other mismatch
 values for the same seeds, so 30 samples fix the sigma to about 13 %. The budget below splits the sigma at ss_cold by
@@ -283,8 +283,9 @@ well inside the shortest power-down that the datasheet allows (EN low for
 ss_cold in a design run, and by the card arithmetic about a third slower at
 sf_cold, whose standard-vth pfet is the slowest. ``make en-pulse`` runs
 power-downs of 10 ns to 1 us outside CI, from the operating point at full
-supply. In its run on the schematic blocks and the extracted core every
-width woke, so the wake-up does not depend on XDPB finishing.
+supply. In its run on the schematic blocks and the extracted core (test
+mux of a72c319, with tees on the pfet side only, which takes no part in
+the wake-up) every width woke, so the wake-up does not depend on XDPB finishing.
 
 ============  =========================================================
 Corner        Wake-up to 1 % after EN low for 10, 20, 50, 100, 200,
@@ -346,12 +347,15 @@ recovers on its 1.35 uA, and VC follows through the divider. At ss_cold VREF
 falls by 82 mV and is back within 0.1 % after 45 us in a design run, inside
 the tester's 100 us wait after a select (row ``mux_recovery``).
 
-The first circuit's VN and VP gates had single lvt pfets with their gates at
-VDD when off. At ff_hot a pin left within some tens of millivolts of VDD
-(after the bias copy had charged it) drove subthreshold current through
-them into VN and VP, and VREF stood 2.2 mV high for as long as the pin
-stayed there. Each pfet side is now a tee of two pfets whose middle is
-pulled to VSS while off, so the inner pfet sees VSG of VN or VP less VDD.
+The first circuit's VN and VP gates were single devices. At ff_hot a pin
+left within some tens of millivolts of VDD (after the bias copy had charged
+it) drove subthreshold current through the off lvt pfets into VN and VP, and
+VREF stood 2.2 mV high for as long as the pin stayed there. A floating pin
+also reached VN when hot: at fs_cold and 85 C it settled near 1.43 V and
+pushed 1.8 nA into VN. Each side of both gates is now a tee of two devices
+whose middle is held at the far rail while off (VSS for the pfets, VDD for
+the nfets), so the inner device always sees a reverse gate drive and no
+level of the pin reaches VN or VP.
 
 Layout
 ------
@@ -366,7 +370,8 @@ three MIM units. The core is 32,603 um^2 and carries 2.13 pF of wiring
 capacitance. ``signoff run signoff/core.toml`` of 1801521, run by
 ``.ci/run`` on a clean clone, passes DRC, LVS and the core's row, its checks
 taking 16 s in all. The extracted core lowers the worst PSRR from 39.7 dB to
-38.1 dB (ss_cold) and leaves the TC after trim at 15.2 ppm/C.
+38.1 dB (ss_cold) and left the TC after trim at 15.2 ppm/C in the run of
+96a5c49, before the test mux's tees (15.8 ppm/C now).
 
 .. image:: ztc_core_layout.png
 
@@ -444,7 +449,7 @@ the largest part (67 of 79 uVrms at tt).
 
 The error terms of the untrimmed output are the model's sensitivities times
 the one-sigma spread of each block, read from 50 copies of each block in two
-runs with seeds of their own. The root sum is 3.28 to 3.61 mV over the
+runs with seeds of their own. In the run of 96a5c49 the root sum was 3.28 to 3.61 mV over the
 corners against 3.13 to 3.43 mV over the op bench's 30 samples of each
 corner, with the bias current (2.2 to 3.6 % sigma) the largest term. The
 process term is the spread of the model's untrimmed VREF over the corners
@@ -473,9 +478,9 @@ and a 5 % derate. The die is fixed at 80 um square with a 60 um core,
 because a core sized by utilisation leaves no room for the met4 straps. The
 routed block holds 34 cells, 23 of them port buffers. The ``flow`` bench runs
 the flow in its own folder, times the routed design one corner at a time
-and prints the worst slack at each: 0.463 ns (slow) and 0.171 ns (fast),
+and prints the worst slack at each: 0.468 ns (slow) and 0.172 ns (fast),
 both hold with zero minimum delays, against setup slacks of 39.0 ns and
-39.7 ns, with no routing, antenna or DRC violation. The pins are static in
+39.6 ns, with no routing, antenna or DRC violation. The pins are static in
 use, so these rows mainly hold the flow's repair and routing to account.
 ``ip/ctrl.spice`` is typed out from the routed netlist by
 ``scripts/ctrl_spice.py``, leaving out the cells with supply pins only.
