@@ -1,6 +1,7 @@
 """Tester sequence at 27 C and 1.8 V, and the readings it takes through TPIN.
 
 The code is picked from these readings by the model's trim search (algebraicref.model.pick_code).
+EN is held high for the whole sequence, and the first wait counts from the later of the supply and EN.
 """
 
 from dataclasses import dataclass

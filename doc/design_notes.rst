@@ -490,79 +490,73 @@ CI time
 
 CI must finish within 120 minutes on a machine with two cores, so its CPU
 time (user plus system of ``time bash .ci/run``) is held to 60 % of that of
-commit a64a533 measured on the same machine. On the machine that built this
-revision a64a533 took 109.7 CPU-minutes (22 min 23 s wall on 8 cores, with
-other simulations sharing the machine), so the allocation below sums to
-57 CPU-minutes, which also holds against the 94 CPU-minutes measured for
-a64a533 on a quiet machine of the same kind. The a64a533 column is the sum
-of the run spans of each bench in that run, which counts the time a run
-waited for a core, so its entries add up to more than the CPU time.
+commit a64a533, both measured one after the other on the same machine.
+The allocation below was written before the power-down benches were built
+and corrected after the design review (run counts from the configuration).
+It sums to 57 CPU-minutes. Measured one after the other on a quiet machine
+with 8 cores, each a clean clone with an empty HOME:
 
-===========================================  =====  ==========  ==========
-Bench or fault                               Runs   a64a533     Allocation
-                                                    (minutes)   (minutes)
-===========================================  =====  ==========  ==========
-op                                           217    36.2        7.5
-startup, with the wake-up after 100 us       77     13.2        8.0
-wake (EN in the ramp, 1 ms and 1 us)         7      new         1.5
-mux_disturb                                  7      new         1.3
-trim                                         7      20.6        5.0
-model                                        7      9.5         9.5
-model_trim                                   7      new         1.5
-loads                                        7      8.5         2.0
-tc                                           21     4.3         4.3
-code                                         70     3.2         3.2
-headroom, testpin, linereg, psrr,            205    4.5         4.5
+=========  ===========  ===============================  =========
+Commit     Wall time    CPU time (user plus system)      Share
+=========  ===========  ===============================  =========
+a64a533    23 min 0 s   116.8 + 3.7 = 120.5 minutes      100 %
+d023a13    9 min 0 s    50.2 + 3.0 = 53.3 minutes        44 %
+=========  ===========  ===============================  =========
+
+The bench columns are the sums of the run spans of each bench in those two
+runs (from a run's deck to the last write of its log), which also count
+any time a run waited for a core.
+
+===========================================  =====  ==========  ==========  ==========
+Bench or fault                               Runs   a64a533     Allocation  d023a13
+                                                    (minutes)   (minutes)   (minutes)
+===========================================  =====  ==========  ==========  ==========
+op                                           217    31.0        7.5         5.7
+startup, with the wake-up after 100 us       70     13.7        8.0         3.9
+wake (EN in the ramp, 1 ms and 1 us)         7      .           1.5         0.9
+mux_disturb                                  7      .           1.3         1.5
+trim                                         7      22.6        5.0         7.4
+model                                        7      10.0        9.5         10.1
+model_trim                                   7      .           1.5         1.0
+loads                                        7      8.9         2.0         1.1
+tc                                           21     5.6         4.3         6.1
+code                                         70     3.5         3.2         3.6
+headroom, testpin, linereg, psrr,            140    4.3         4.5         5.6
 stability, noise, bias, buffer, weights
-logic and flow benches                       2      0.9         1.0
-faults miller_to_vss, pmos_well_to_vdd,      15     0.7         0.7
+logic and flow benches                       2      1.0         1.0         1.0
+faults miller_to_vss, pmos_well_to_vdd,      15     0.6         0.7         0.6
 logic_select
-fault trim_weights_swapped (weights)         7      14.7        0.3
-fault trim_weights_swapped_excess            7      14.7        1.5
-(model_trim)
-fault hold_pulldown_missing (wake)           7      new         1.5
-flow, layout, core configuration, pytest,    .      about 4     3.7
+fault trim_weights_swapped                   7      15.1        0.3         0.5
+fault trim_weights_swapped_excess            7      15.4        1.5         2.2
+fault hold_pulldown_missing (wake)           7      .           1.5         1.5
+flow, layout, core configuration, pytest,    .      .           3.7         .
 installs
-Total                                        .      .           57.0
-===========================================  =====  ==========  ==========
+Total                                        .      .           57.0        53.3 (CPU)
+===========================================  =====  ==========  ==========  ==========
+
+The whole stays inside its allocation, but trim (by 2.4 minutes), tc (1.8),
+the group of short benches (1.1), the second trim-weight fault (0.7), model
+(0.6), code (0.4) and mux_disturb (0.2) each took more than their share.
+The whole reference now carries the power-down switches, the test mux's
+tees and a larger ctrl netlist, so every sweep of the whole circuit runs
+about 10 % longer than on a64a533 (tc 6.1 against 5.6 minutes), which the
+allocation had not counted. The trim bench's whole-grid sweeps at two codes
+cost more than estimated.
 
 The levers are these. The op bench starts its transient from the DC
-operating point at full supply instead of a 150 us power-up, and takes the
-idle figures from the end of a short transient, which also shows that the
-record is flat. The start-up bench folds the wake-up into its own transient
-rather than adding a second set of 77 runs. The trim bench walks from the
-procedure's code to the best code instead of sweeping all 16 codes. The load
-bench keeps only the loads that its row and the datasheet's limits need. The
-trim-weight fault is aimed at a short bench of its own, and its second entry
-at the model's trim search alone (``model_trim``), instead of the whole
-model bench at every corner. No row, corner or sample count is cut.
+operating point at full supply instead of a 150 us power-up, takes the idle
+figures from the end of an 80 us transient, and shows with row
+``op_settled`` that the record is flat. The start-up bench folds the wake-up
+into its own transient rather than adding a second set of 70 runs. The trim
+bench sweeps every code on six points of the grid and the whole grid only
+where a code could still win. The load bench keeps only the loads that its
+rows and the datasheet's limits need. The trim-weight fault is aimed at a
+short bench of its own, and its second entry at the model's trim search
+alone (``model_trim``), instead of the whole model bench at every corner. No
+row, corner or sample count is cut.
 
-Bench run times
----------------
-
-From the same run, the longest single run of each bench, taken as the span
-from its deck to the last write of its log (``scripts/run_summary.py``):
-
-=========  ====  ===============
-Bench      Runs  Longest run (s)
-=========  ====  ===============
-op         217   9.2
-startup    70    11.4
-tc         21    13.9
-trim       7     144.0
-model      7     65.9
-loads      7     72.0
-flow       1     50.2
-code       70    2.6
-headroom   70    1.5
-testpin    7     13.7
-linereg    7     9.2
-psrr       7     1.8
-stability  7     1.4
-noise      7     1.0
-bias       7     0.9
-buffer     7     0.9
-logic      1     0.4
-=========  ====  ===============
-
-The whole run took 17 minutes 16 seconds on 8 cores (89 minutes of CPU), of which the faults took 7 minutes 8 seconds. The two entries of the trim-weight fault rerun the model bench at every corner, and the linereg figure includes the deck's added supply sweep for the datasheet.
+On two cores the same CPU time gives about 27 minutes of simulation on
+this machine. The machine of the plan's third review took 272 CPU-minutes
+for a64a533; at the same 44 % this revision would take about 120
+CPU-minutes there, about an hour on two cores. CI was not run on a 2-core
+machine.

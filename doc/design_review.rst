@@ -376,8 +376,9 @@ to W5.
      - Allocation per bench and fault in the design notes; op from the
        operating point, wake-up folded into the start-up transient, trim
        walk, fewer loads, weight faults on short benches.
-     - ``time bash .ci/run`` of a64a533 and of this revision, one after the
-       other on one machine (design notes, CI time)
+     - ``time bash .ci/run`` of a64a533 and of d023a13, one after the other
+       on one machine: 120.5 and 53.3 CPU-minutes, 44 % (design notes, CI
+       time)
    * - W1
      - The model bench's mismatch deck kept the old instance lines of
        bias_gen and ota, so ngspice rejected it and the model rows, the
