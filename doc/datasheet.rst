@@ -333,7 +333,9 @@ high impedance whatever TSEL is. TRIM and TSEL may change while EN is low.
 When EN rises the start-up runs again, and VREF returns within 1 % of its
 value before the power-down. EN must stay low for at least 1 us. Shorter
 pulses of 10 ns to 500 ns also woke the part within 33.1 us at sf_cold,
-ss_cold and tt in a run outside CI (``make en-pulse``).
+ss_cold and tt in a run outside CI (``make en-pulse``, extracted core and
+schematic blocks, with the test mux of a72c319, which takes no part in the
+wake-up).
 
 =================  ===========  ============  ============  ===========  ============
 Corner             Supply in    Wake-up       Wake-up       Wake-up      EN rising in

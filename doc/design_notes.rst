@@ -280,7 +280,8 @@ would turn off with the multiplier at zero current, and pb would settle one
 threshold under VDD with hold two diode drops up. XDPB is sized to finish
 well inside the shortest power-down that the datasheet allows (EN low for
 1 us). With VSG of 1.6 V it brings pb within 0.1 V of VDD in about 170 ns at
-ss_cold in a design run, and by the card arithmetic about a third slower at
+ss_cold in a plain ngspice transient of the schematic blocks (before the
+benches existed), and by the card arithmetic about a third slower at
 sf_cold, whose standard-vth pfet is the slowest. ``make en-pulse`` runs
 power-downs of 10 ns to 1 us outside CI, from the operating point at full
 supply. In its run on the schematic blocks and the extracted core (test
@@ -344,7 +345,8 @@ first with TPIN left at VSS by the tester and then at VDD, and reports the
 largest move of VREF and the time until it is back within 0.1 %. Selecting
 VN onto 10 pF at VSS shares the pin's charge with VN, which collapses and
 recovers on its 1.35 uA, and VC follows through the divider. At ss_cold VREF
-falls by 82 mV and is back within 0.1 % after 45 us in a design run, inside
+falls by 77.7 mV and is back within 0.1 % after 46.7 us (signoff run of
+6c8cf29, extracted core, other blocks schematic), inside
 the tester's 100 us wait after a select (row ``mux_recovery``).
 
 The first circuit's VN and VP gates were single devices. At ff_hot a pin
@@ -502,6 +504,9 @@ Commit     Wall time    CPU time (user plus system)      Share
 a64a533    23 min 0 s   116.8 + 3.7 = 120.5 minutes      100 %
 d023a13    9 min 0 s    50.2 + 3.0 = 53.3 minutes        44 %
 =========  ===========  ===============================  =========
+
+The clean-clone CI of 7655f12, which adds documents only, took 9 min 8 s and
+51.6 + 3.2 = 54.8 CPU-minutes on the same machine, 45 % of a64a533's.
 
 The bench columns are the sums of the run spans of each bench in those two
 runs (from a run's deck to the last write of its log), which also count

@@ -229,3 +229,12 @@ TC helped by the test pin's leakage
     held at VDD while off, so that a pin held at VSS cannot reach VN or VP
     through an nfet at VGS of zero either. The higher figure is the
     circuit's own and stays far under 150 ppm/C.
+
+Wake-ups judged over too short a window
+    The first start-up and wake benches judged each wake-up over the 70 us
+    before the next change of EN and took the final value from the last
+    10 us, which must be flat within 0.5 mV. With VC settling at 8 us per
+    e-fold at ss_cold, a wake-up at 45 us would still have been moving there
+    and read as a part that never woke, though it met the 50 us row. The
+    design review of the power-down found it, and each wake-up now has
+    100 us (``tests/test_bench_scripts.py`` holds a wake-up at 48 us).

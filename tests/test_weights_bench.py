@@ -20,23 +20,23 @@ def leg_currents(bits=(1.0, 2.0, 4.0, 8.0), base_units=10.0):
 
 
 def error_pct(currents):
-    return model.Legs(trim=weights.trim_weights(currents)).weight_error_pct()
+    return model.Legs(trim=model_bench.trim_weights(currents)).weight_error_pct()
 
 
 # weights from leg currents
 
 def test_design_legs_weigh_1_2_4_8():
-    assert weights.trim_weights(leg_currents()) == pytest.approx((1.0, 2.0, 4.0, 8.0))
+    assert model_bench.trim_weights(leg_currents()) == pytest.approx((1.0, 2.0, 4.0, 8.0))
     assert error_pct(leg_currents()) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_swapped_bits_read_as_a_100_percent_error():
-    assert weights.trim_weights(leg_currents(bits=(1.0, 2.0, 8.0, 4.0))) == pytest.approx((1.0, 2.0, 8.0, 4.0))
+    assert model_bench.trim_weights(leg_currents(bits=(1.0, 2.0, 8.0, 4.0))) == pytest.approx((1.0, 2.0, 8.0, 4.0))
     assert error_pct(leg_currents(bits=(1.0, 2.0, 8.0, 4.0))) == pytest.approx(100.0)
 
 
 def test_base_leg_of_twice_the_units_halves_every_weight():
-    assert weights.trim_weights(leg_currents(base_units=20.0)) == pytest.approx((0.5, 1.0, 2.0, 4.0))
+    assert model_bench.trim_weights(leg_currents(base_units=20.0)) == pytest.approx((0.5, 1.0, 2.0, 4.0))
     assert error_pct(leg_currents(base_units=20.0)) == pytest.approx(50.0)
 
 
@@ -50,7 +50,7 @@ def test_base_without_current_fails(base):
     currents = leg_currents()
     currents["base"] = base
     with pytest.raises(RuntimeError, match="base legs"):
-        weights.trim_weights(currents)
+        model_bench.trim_weights(currents)
 
 
 # deck and record

@@ -32,12 +32,30 @@ def temperature_sweep():
 
 # diodes and legs in place, at the ends of the trim only
 
-def place_deck(run_dir, env, core, other_vdd):
+def probed_cells(run_dir, env, core, name, groups=None):
+    """The cells with the core's legs and diodes probed, the probe order and the wrdata vectors."""
     text, probes = core_netlist.probed_core(core, core_netlist.CORE)
-    cells = run_dir / "place_cells.spice"
+    cells = run_dir / f"{name}_cells.spice"
     cells.write_text(core_netlist.replace_core(Path(env["SIGNOFF_NETLIST"]).read_text(), text))
-    order = [(group, probe) for group, names in probes.items() for probe in names]
+    order = [(group, probe) for group, names in probes.items() if groups is None or group in groups
+             for probe in names]
     vectors = " ".join(f"v.xdut.xcore.{probe}#branch" for _, probe in order) + " " + " ".join(NODES)
+    return cells, order, vectors
+
+
+def trim_weights(currents):
+    """Each bit's legs in units of the base leg, averaged over temperature, from currents at code 15."""
+    unit = np.asarray(currents["base"], dtype=float) / model.BASE_UNITS
+    if not np.all(np.isfinite(unit)) or np.any(unit <= 0.0):
+        raise RuntimeError(f"base legs read {currents['base']} A, so no unit current to weigh against")
+    weights = tuple(float(np.mean(np.asarray(currents[f"bit{bit}"]) / unit)) for bit in range(4))
+    if not all(math.isfinite(weight) for weight in weights):
+        raise RuntimeError(f"trim weights {weights} are not finite")
+    return weights
+
+
+def place_deck(run_dir, env, core, other_vdd):
+    cells, order, vectors = probed_cells(run_dir, env, core, "place")
     lines = ["model: diode and leg currents in place at codes 0 and 15"]
     lines += deck.top_lines(env["SIGNOFF_HEADER"], cells, 0)
     lines += [".control", "set num_threads=1", temperature_sweep(), f"wrdata place_none.txt {vectors}"]
@@ -80,7 +98,7 @@ def fit_legs(temps_k, vdd, other_vdd, none, every, supply):
 
     # one unit at zero vsd, the trim legs against the base and the nmos branch against both
     unit = at_none["base"] / model.BASE_UNITS / (1.0 + lambdas * vsd_none)
-    trim = tuple(float(np.mean(at_all[f"bit{bit}"] / (at_all["base"] / model.BASE_UNITS))) for bit in range(4))
+    trim = trim_weights(at_all)
     nmos_units = [at["nmos"] / (unit * (1.0 + lambdas * (vdd - nodes["vn"])))
                   for at, nodes in ((at_none, nodes_none), (at_all, nodes_all))]
     nmos_law = model.quadratic_through(dt, np.mean(nmos_units, axis=0))
