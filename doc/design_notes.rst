@@ -505,8 +505,9 @@ a64a533    23 min 0 s   116.8 + 3.7 = 120.5 minutes      100 %
 d023a13    9 min 0 s    50.2 + 3.0 = 53.3 minutes        44 %
 =========  ===========  ===============================  =========
 
-The clean-clone CI of 7655f12, which adds documents only, took 9 min 8 s and
-51.6 + 3.2 = 54.8 CPU-minutes on the same machine, 45 % of a64a533's.
+The clean-clone CI of 7655f12, which adds documents, the pending text and
+a docstring, took 9 min 8 s and 51.6 + 3.2 = 54.8 CPU-minutes on the same
+machine, 45 % of a64a533's.
 
 The bench columns are the sums of the run spans of each bench in those two
 runs (from a run's deck to the last write of its log), which also count
