@@ -507,7 +507,10 @@ d023a13    9 min 0 s    50.2 + 3.0 = 53.3 minutes        44 %
 
 The clean-clone CI of 7655f12, which adds documents, the pending text and
 a docstring, took 9 min 8 s and 51.6 + 3.2 = 54.8 CPU-minutes on the same
-machine, 45 % of a64a533's.
+machine, 45 % of a64a533's, and that of db3ca68 (the trim-weight formula
+and probed deck shared between two benches) 9 min 42 s and 54.0 + 3.2 =
+57.2 CPU-minutes, 47 %. The same code thus varies by about 7 % from run to
+run here, and the last figure lies 0.2 minutes over the allocation's total.
 
 The bench columns are the sums of the run spans of each bench in those two
 runs (from a run's deck to the last write of its log), which also count

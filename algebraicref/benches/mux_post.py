@@ -42,8 +42,7 @@ def disturbance(times, vref, start, end, reference):
         raise ValueError(f"VREF has not come back within 0.1 % by {end:g} s, the next change of TSEL")
     if not outside.any():
         return peak, 0.0
-    last = times[inside][np.nonzero(outside)[0][-1]]
-    return peak, float(last - start)
+    return peak, measure.settling_time(times[inside], vref[inside], reference, BAND, start=start)
 
 
 def judge(times, vref, tsel1, tsel0):
