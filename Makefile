@@ -1,4 +1,8 @@
 # AlgebraicRef
+# python packages go into the project's own environment, since a system python may refuse pip
+# (externally managed); its bin leads PATH, so the benches' python3 is the environment's
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -7,8 +11,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: test
 
-deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+deps: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	@test -x $(VENV)/bin/python3 || python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 FLOW_NETLIST := build/flow/results/sky130hd/ctrl/base/6_final.v
 
@@ -54,7 +62,7 @@ pytest: deps
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: ctrl layout
+test: deps ctrl layout
 	@status=0; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pytest || status=1; \

@@ -16,13 +16,15 @@ import math
 
 import numpy as np
 
-from algebraicref.tester import READ_CODES
+from algebraicref.tester import HOT_TEMP_C, READ_CODES, TESTER_TEMP_C
 
 T0_K = 300.15
 KELVIN = 273.15
 BOLTZMANN = 1.380649e-23
 
 CODES = range(16)
+GRID_C = np.arange(-20.0, 85.01, 2.5)
+CENTRE_C = 32.5
 
 # leg counts in pb units
 BASE_UNITS = 10.0
@@ -337,6 +339,11 @@ class Reference:
         values = [self.vref(t, code, vdd) for t in temps_c]
         return (max(values) - min(values)) / (self.vref(27.0, code, vdd) * (temps_c[-1] - temps_c[0])) * 1e6
 
+    def curvature_ppm(self, code, vdd=None):
+        """Second-order term of a parabola fitted about 32.5 C over the grid, in ppm/C^2 of VREF at 27 C."""
+        values = np.array([self.vref(t, code, vdd) for t in GRID_C])
+        return float(np.polyfit(GRID_C - CENTRE_C, values, 2)[0]) / self.vref(27.0, code, vdd) * 1e6
+
     def trim_search(self, vdd=None):
         """Code of the smallest box tc over all 16 codes."""
         tcs = [self.box_tc_ppm(code, vdd) for code in CODES]
@@ -387,9 +394,9 @@ CENTRE_K = kelvin(32.5)
 
 # fixed coefficients, fitted by scripts/fit_tester.py to a trim run at tt
 COEFFICIENTS = {
-    "dvtp_dt": -1.6339e-03,
-    "kappa_p": 1.5850,
-    "sn_typical": 8.9291e-04,
+    "dvtp_dt": -1.6347e-03,
+    "kappa_p": 1.5691,
+    "sn_typical": 8.6584e-04,
 }
 
 
@@ -447,6 +454,90 @@ def pick_code(readings, coefficients=COEFFICIENTS):
     """The trim search: the code whose predicted slope is nearest zero."""
     slopes = predicted_slopes_ppm(readings, coefficients)
     return min(CODES, key=lambda code: (abs(slopes[code]), code))
+
+
+# two-point trim from vref read at 27 c and 85 c
+#
+# For V = a + b x + c x^2 with x = T - 32.5, the chord from 27 C to 85 C is b + 47 c, so the slope
+# at the range's centre is the chord less 47 c. Both chord and curvature follow the PMOS legs'
+# overdrive, so they are taken as lines in the square root of the PMOS units. On the model at tt
+# that leaves 0.7 ppm/C at code 8 between codes 4 and 12, where a line in the units leaves 3 ppm/C.
+
+CHORD_OFFSET_C = ((HOT_TEMP_C - CENTRE_C) ** 2 - (TESTER_TEMP_C - CENTRE_C) ** 2) / (HOT_TEMP_C - TESTER_TEMP_C)
+
+# the model's curvature at tt and 1.8 V, in ppm/C^2 of VREF at 27 C (Reference.curvature_ppm,
+# printed by the model bench as curvature_code0_ppm and curvature_code15_ppm), fitted by a model
+# bench run at tt on the bias generator whose pb reference sits on x.
+TWO_POINT_COEFFICIENTS = {
+    "curvature_code0": -0.0537,
+    "curvature_code15": -0.1549,
+}
+
+
+def root_units(code):
+    return math.sqrt(Legs().pmos(code))
+
+
+def chord_slopes_ppm(readings):
+    """Measured chord from 27 C to 85 C at each read code, in ppm/C of VREF at 27 C."""
+    codes = list(readings.codes)
+    if len(codes) < 2:
+        raise ValueError(f"two-point trim needs readings at two or more codes, got {len(codes)}")
+    for name in ("vref_27", "vref_85"):
+        count = len(getattr(readings, name))
+        if count != len(codes):
+            raise ValueError(f"two-point readings hold {len(codes)} codes but {count} {name} values")
+    for code in codes:
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or code not in CODES:
+            raise ValueError(f"two-point read code {code!r} is not a code from 0 to 15")
+    if len(set(codes)) != len(codes):
+        raise ValueError(f"two-point read codes repeat: {codes}")
+    chords = []
+    for code, cold, hot in zip(codes, readings.vref_27, readings.vref_85):
+        for name, value in (("vref_27", cold), ("vref_85", hot)):
+            try:
+                number = float(value)
+            except (TypeError, ValueError):
+                number = math.nan
+            if not math.isfinite(number) or number <= 0:
+                raise ValueError(f"two-point reading {name} at code {code} is missing or not positive: {value!r}")
+        chords.append((float(hot) - float(cold)) / (HOT_TEMP_C - TESTER_TEMP_C) / float(cold) * 1e6)
+    return codes, chords
+
+
+def two_point_curvatures_ppm(coefficients=TWO_POINT_COEFFICIENTS):
+    low, high = root_units(0), root_units(15)
+    start, end = coefficients["curvature_code0"], coefficients["curvature_code15"]
+    return [start + (end - start) * (root_units(code) - low) / (high - low) for code in CODES]
+
+
+def two_point_slopes_ppm(readings, coefficients=TWO_POINT_COEFFICIENTS):
+    """Slope at 32.5 C for every code, in ppm/C of VREF at 27 C, from the measured chords."""
+    codes, chords = chord_slopes_ppm(readings)
+    rise, offset = np.polyfit([root_units(code) for code in codes], chords, 1)
+    if not rise > 0:
+        raise ValueError(f"chord slope does not rise with the trim code: {dict(zip(codes, chords))}")
+    curvatures = two_point_curvatures_ppm(coefficients)
+    return [offset + rise * root_units(code) - CHORD_OFFSET_C * curvatures[code] for code in CODES]
+
+
+def parabola_box_tc_ppm(slope, curvature):
+    """Box TC over the grid of a parabola about 32.5 C given in ppm of VREF at 27 C."""
+    x = GRID_C - CENTRE_C
+    values = slope * x + curvature * x * x
+    return float(values.max() - values.min()) / (GRID_C[-1] - GRID_C[0])
+
+
+def two_point_tcs_ppm(readings, coefficients=TWO_POINT_COEFFICIENTS):
+    slopes = two_point_slopes_ppm(readings, coefficients)
+    curvatures = two_point_curvatures_ppm(coefficients)
+    return [parabola_box_tc_ppm(slope, curvature) for slope, curvature in zip(slopes, curvatures)]
+
+
+def pick_code_two_point(readings, coefficients=TWO_POINT_COEFFICIENTS):
+    """The code of the least predicted box TC over -20 to 85 C."""
+    tcs = two_point_tcs_ppm(readings, coefficients)
+    return min(CODES, key=lambda code: (tcs[code], code))
 
 
 # output noise from the blocks' own noise

@@ -2,6 +2,8 @@
 
 The code is picked from these readings by the model's trim search (algebraicref.model.pick_code).
 EN is held high for the whole sequence, and the first wait counts from the later of the supply and EN.
+The two-point procedure adds VREF at two or more codes, read after SEQUENCE in the same insertion
+and again in a second insertion at 85 C (algebraicref.model.pick_code_two_point).
 """
 
 from dataclasses import dataclass
@@ -11,6 +13,8 @@ UNTRIMMED_CODE = 8
 TESTER_VDD = 1.8
 TESTER_TEMP_C = 27.0
 FORCE_V = 0.9
+HOT_TEMP_C = 85.0
+TWO_POINT_CODES = READ_CODES
 
 
 @dataclass
@@ -39,3 +43,15 @@ SEQUENCE = (
     Step("vp_low", 2, READ_CODES[0], False, 100.0),
     Step("vp_high", 2, READ_CODES[1], False, 100.0),
 )
+
+
+@dataclass
+class TwoPointReadings:
+    codes: tuple
+    vref_27: tuple    # one reading per code, in the order of codes
+    vref_85: tuple
+
+
+# VREF is read as in SEQUENCE, with the bias copy selected and TPIN forced. Every step waits
+# 100 us, which covers the start-up at the 85 C insertion and each change of select or code.
+TWO_POINT_SEQUENCE = tuple(Step(f"vref_code{code}", 3, code, True, 100.0) for code in TWO_POINT_CODES)

@@ -75,23 +75,26 @@ XNSINK sink sink 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=
 * The replicas are placed after the circuit so that it keeps its own mismatch draws. The kit uses mult
 * only to scale the threshold mismatch, so a large mult leaves each replica nominal.
 ENG ng_copy 0 xbias.ng 0 1
-ENB nb_copy 0 xbias.nb 0 1
 EPB pb_copy 0 pb 0 1
+EX x_copy 0 xbias.x 0 1
+EVB vb_copy 0 xbias.vb 0 1
 EPM pm_copy 0 xbias.pm 0 1
 ED2 d2_copy 0 xbias.d2 0 1
 EP2 p2_copy 0 xbias.p2 0 1
 EHOLD hold_copy 0 xbias.hold 0 1
 EKICK kick_copy 0 xbias.kick 0 1
-XREPNB nb_copy ng_copy 0 0 sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1e12
+XREPNB x_copy ng_copy 0 0 sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1e12
 XREPPS ng_copy hold_copy kick_copy vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1e12
 XREPNC2 pm_copy ng_copy d2_copy 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 mult=1e12
-XREPNCB pb_copy ng_copy nb_copy 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 mult=1e12
-XREPPC2 ng_copy pm_copy p2_copy vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=1e12
+XREPPC2 ng_copy pm_copy p2_copy vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 mult=1e12
+XREPMNG pb_copy vb_copy x_copy 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1e12
+XREPPV vb_copy pm_copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1e12
 
 .control
 set num_threads=1
-save vdd pb xbias.ng xbias.pm xbias.d2 xbias.nb xbias.p2 @m.xrepnb.msky130_fd_pr__nfet_01v8[id] @m.xrepps.msky130_fd_pr__pfet_01v8[id]
-save @m.xrepnc2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrepncb.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xreppc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save vdd pb xbias.ng xbias.pm xbias.d2 xbias.p2 xbias.x xbias.vb @m.xrepnb.msky130_fd_pr__nfet_01v8[id] @m.xrepps.msky130_fd_pr__pfet_01v8[id]
+save @m.xrepnc2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xreppc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xrepnb.msky130_fd_pr__nfet_01v8[vdsat] @m.xrepmng.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xreppv.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 tran 20n 100u 0 50n
 let ibranch = @m.xrepnb.msky130_fd_pr__nfet_01v8[id]
 let istart = abs(@m.xrepps.msky130_fd_pr__pfet_01v8[id])
@@ -100,16 +103,22 @@ meas tran istartup avg istart from=90u to=100u
 
 * saturation margins of the stacked devices at the end of the run
 let m_nc2 = v(xbias.pm) - v(xbias.d2) - abs(@m.xrepnc2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let m_ncb = v(pb) - v(xbias.nb) - abs(@m.xrepncb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let m_nb = v(xbias.x) - abs(@m.xrepnb.msky130_fd_pr__nfet_01v8[vdsat])
 let m_pc2 = v(xbias.p2) - v(xbias.ng) - abs(@m.xreppc2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 meas tran margin_nc2 find m_nc2 at=100u
-meas tran margin_ncb find m_ncb at=100u
+meas tran margin_nb find m_nb at=100u
 meas tran margin_pc2 find m_pc2 at=100u
-let stack_margin = min(min(margin_nc2, margin_ncb), margin_pc2)
+let m_mng = v(pb) - v(xbias.x) - abs(@m.xrepmng.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let m_pv = v(vdd) - v(xbias.vb) - abs(@m.xreppv.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+meas tran margin_mng find m_mng at=100u
+meas tran margin_pv find m_pv at=100u
+let stack_margin = min(min(min(margin_nc2, margin_nb), margin_pc2), min(margin_mng, margin_pv))
 
-let ibias_ua = ibias*1e6
+* two nb copies carry the bias current
+let ibias_total = 2*ibias
+let ibias_ua = ibias_total*1e6
 let startup_ua = istartup*1e6
-let startup_ratio_pct = 100*istartup/ibias
+let startup_ratio_pct = 100*istartup/ibias_total
 let threshold = 0.9*ibias
 meas tran t90 when ibranch=$&threshold rise=1
 let start_us = t90*1e6

@@ -26,7 +26,7 @@ RLOAD vref 0 1meg
 
 XDUT vdd 0 vref en trim3 trim2 trim1 trim0 tsel1 tsel0 tpin algebraicref
 
-* replicas of the kick device and of a pb diode unit
+* replicas of the kick device and of the pb reference's units
 * The replicas are placed after XDUT so that the circuit keeps its own mismatch draws. The kit uses mult
 * only to scale the threshold mismatch, so a large mult leaves each replica nominal and the unit reads
 * the current of a nominal pb unit. The replicas have their own supply, which keeps them out of idd.
@@ -35,12 +35,14 @@ ENG ng_copy 0 xdut.xbias.ng 0 1
 EHOLD hold_copy 0 xdut.xbias.hold 0 1
 EKICK kick_copy 0 xdut.xbias.kick 0 1
 EPB pb_copy 0 xdut.pb 0 1
+EX x_copy 0 xdut.xbias.x 0 1
 XREPPS ng_copy hold_copy kick_copy vdd_copy sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1e12
-XREPPB pb_copy pb_copy vdd_copy vdd_copy sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1e12
+XREPPB x_copy pb_copy vdd_copy vdd_copy sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1e12
+XREPPU pb_copy pb_copy vdd_copy vdd_copy sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1e12
 
 .control
 set num_threads=1
-save v(vref) v(xdut.vn) v(xdut.vp) v(xdut.vc) i(vdd) @m.xrepps.msky130_fd_pr__pfet_01v8[id] @m.xreppb.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vref) v(xdut.vn) v(xdut.vp) v(xdut.vc) i(vdd) @m.xrepps.msky130_fd_pr__pfet_01v8[id] @m.xreppb.msky130_fd_pr__pfet_01v8_lvt[id] @m.xreppu.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * from the operating point at full supply
 * VC settles at about 8 us an e-fold (ss_cold), so a start 50 mV off on ng, pb or VC has settled to
@@ -58,9 +60,12 @@ meas tran vc avg v(xdut.vc) from=70u to=80u
 meas tran idd avg i(vdd) from=70u to=80u
 meas tran istart avg @m.xrepps.msky130_fd_pr__pfet_01v8[id] from=70u to=80u
 meas tran ibranch avg @m.xreppb.msky130_fd_pr__pfet_01v8_lvt[id] from=70u to=80u
+meas tran ipullup avg @m.xreppu.msky130_fd_pr__pfet_01v8_lvt[id] from=70u to=80u
 let idd_ua = -idd*1e6
-let ibias_ua = 2*abs(ibranch)*1e6
-let startup_pct = 100*abs(istart)/abs(2*ibranch)
+* three units on x and the diode on pb carry the bias current
+let ibias = 3*abs(ibranch) + abs(ipullup)
+let ibias_ua = ibias*1e6
+let startup_pct = 100*abs(istart)/ibias
 let vref_drift_mv = 1000*(vref_high - vref_low)
 echo "idd_ua = $&idd_ua"
 echo "ibias_ua = $&ibias_ua"

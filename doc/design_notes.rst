@@ -200,19 +200,79 @@ In the same budget run the bias current's sigma is 3.4 %. Its largest shares are
 multiplier, whose ratio error reaches V0 at about its own size, and NB
 against N1.
 
-Line regulation
----------------
+Supply rejection
+----------------
 
-VREF moves 0.95 to 1.17 %/V between 1.6 V and 1.98 V at 27 C, against the
-project's 1 %/V. In the bias_gen runs named above, the bias current changes
-by 0.9 to 1.3 % over that range and a unit leg, whose VSD follows the supply,
-by 1.1 to 1.5 % more. At a
-sensitivity near 100 mV per e-fold that is about 2 mV. A supply-tracking
-cascode on the multiplier's copy halved the bias part but made every point of
-a .dc temperature sweep fall back to gmin stepping (``doc/failures.rst``).
-The remaining leg part needs cascoded legs whose gates follow the supply,
-which the PMOS legs' 0.11 V of margin at sf_cold and code 15 does not leave
-room for. The row stays open with its three attempts.
+VREF moves about 100 mV per e-fold of the diodes' current, so a line
+regulation of 0.3 %/V (0.6 mV from 1.6 V to 1.98 V) lets that current move
+0.63 % at most over the supply range. Before this change it moved 2.1 to
+2.4 % at 27 C (plain ngspice operating points of the whole reference at code
+8, 1.6 V against 1.98 V, the corners' process and passives). Two shares make
+that up, and each has its own structure:
+
+=================================  ============  ============  ==================================
+Share                              Before (%)    Goal (%)      Structure
+=================================  ============  ============  ==================================
+Multiplier's own current (I_B)     0.9 to 1.3    0.4           self-cascodes of the P mirror lengthened
+Unit legs against the pb diode     1.1 to 1.5    0.2           pb reference with its drain on x
+Total                              2.1 to 2.4    0.63
+=================================  ============  ============  ==================================
+
+Copies against the pb diode. A leg's drain sits at VN (about 1.04 V) or VP
+(1.27 to 1.41 V), so its VSD follows the supply, while the old diode's VSD
+was its own VSG. The two pb reference units (XPB1, XPB2) now drive a node x
+held a gate-source voltage under a ground-referred bias vb by an nfet in
+common gate (XMNG), so their VSD follows the supply exactly as the legs' do
+and the mirror ratio no longer moves. NB's cascode takes the bias current out
+of x. XMNG closes the loop that sets pb. A rise of x cuts XMNG's current, pb
+rises and the reference units give less. XMNG carries only the current of a
+small diode on pb (XPU, a twentieth of a unit), which is the only part of the
+reference left with a VSD of its own. vb comes from a fifth-size copy of the
+multiplier's P mirror into two stacked nfet diodes, so it does not depend on
+pb and start-up needs nothing new: the kick drives ng, the mirror lifts vb,
+XMNG turns on and pulls pb down. x must stay above NB's cascode node nb by
+some 0.1 V and under pb by the same, which at 1.6 V and sf_cold leaves x a
+window of about 0.55 to 0.85 V. x sits at 0.59 to 0.69 V. The legs cannot be
+cascoded instead, because the PMOS legs keep only 0.11 V of margin at sf_cold
+at code 15.
+
+The multiplier. Its current is set by ratios and V0, and what moves it with
+the supply is drain conductance where a drain follows pm, one VSG under VDD.
+Two nodes do. The P mirror's output cascode XPC2 sees the whole supply step
+on its VSD, and the pair's cascode XNC2 has its drain on pm. Lengthening the
+P mirror's self-cascodes from 1 um to 4 um (at twice the width) removes about
+a fifth of this share. A cascode over XNC2 biased from vb removed two fifths
+more, but its operating point would not converge without gmin stepping
+(``doc/failures.rst``), so it is not part of the circuit.
+
+NB is widened from 1 um to 1.04 um, which returns the unit current at tt to
+its old value after the pull-up's share. The change adds about 0.15 uA of
+supply current at tt (vb's diodes and the pull-up).
+
+PSRR at 10 kHz follows the DC figure until the buffer's loop gain runs out.
+pb is loaded by some 70 pF of unit gates whose sources are on VDD, so it
+follows the supply at 10 kHz as it does at DC.
+
+Two-point trim
+--------------
+
+The one-point procedure predicts the output's slope from readings at 27 C
+and stays the default. The two-point procedure measures it. A second
+insertion at 85 C reads VREF at two codes, as the first insertion does at
+27 C, and the chord slope of each code from 27 C to 85 C follows. The slope
+is close to linear in the number of PMOS units, so two codes give every
+code's chord. The chord from 27 C to 85 C is not the slope at the centre of
+-20 to 85 C: for VREF = a + b (T - 32.5) + c (T - 32.5)^2 the chord is
+b + 47 c, so the model's curvature c is taken off before the code whose box
+TC over -20 to 85 C is least is chosen. The procedure takes no corner name.
+
+No trim at one supply removes the slope's shift with supply, so the
+two-point row is relative. The code it picks is judged by its box TC at the
+worst of 1.6, 1.8 and 1.98 V, against the best of all 16 codes judged the
+same way, and may be at most 2 ppm/C worse, at every corner and crossing
+with three mismatch samples. A second row holds the slope's shift with
+supply at the one-point code to 3 ppm/C (box TC at the worse of 1.6 and
+1.98 V less that at 1.8 V).
 
 Crossings
 ---------

@@ -238,3 +238,69 @@ Wake-ups judged over too short a window
     and read as a part that never woke, though it met the 50 us row. The
     design review of the power-down found it, and each wake-up now has
     100 us (``tests/test_bench_scripts.py`` holds a wake-up at 48 us).
+
+Pb reference on x with a small pull-up
+    The first drain-matched pb reference had its two units on x and only a
+    twentieth of a unit as the diode on pb (plain ngspice operating points of
+    the whole reference at code 8 and 27 C). Line regulation fell to
+    0.44 %/V at tt and 0.50 %/V at ss_cold_res_low, but the start-up bench at
+    tt never settled in 100 us. The kick drives ng to 1.74 V, NB pulls x to
+    ground and XMNG pulls pb 0.1 V under its level (1.18 V at 24 us against
+    1.29 V), after which only the small diode lifted pb, so VREF sat near
+    0.68 V for 60 us. An nfet_01v8_lvt from VDD to pb with its gate on x
+    (w = 20 um, l = 0.5 um) shortened the settling to about 45 us, too close
+    to the 50 us limit. The diode on pb is now a whole unit, which pulls pb
+    back as the old diode did (start-up at tt in 21.9 us), and the line
+    regulation at tt rose to 0.60 %/V with two units on x and to 0.56 %/V
+    with three.
+
+Cascode over the pair's drain that would not converge
+    A cascode nfet over XNC2 with its gate on vb (and a second kick device
+    on vb, since vb comes from the P mirror) held XNC2's drain near 0.57 V and
+    took the line regulation to 0.27 %/V at tt, 0.28 %/V at ss_cold_res_low
+    and 0.29 %/V at sf_cold and -20 C. Its operating point needed gmin
+    stepping at tt, and at most corners for each of six other sizes of the
+    cascode. The one size that converged (w = 1 um, l = 4 um) left the pair's
+    cascode 6 mV of VDS at ff_hot and 85 C, because vb falls faster with
+    temperature than ng, and VREF fell to 0.484 V. With vb from a single copy
+    device (below) the same cascode converged at every corner, but between
+    d2 and pm at 1.6 V and sf_cold it has no room for two devices with
+    0.15 V of margin each, and XNC2 went into triode at 85 C. It is not in the
+    circuit.
+
+NB's cascode without room once its drain was on x
+    With NB's cascode XNCB left between NB and x, its margin (x less nb less
+    its VDSAT) was 0.084 V at tt against the bias stack row's 0.15 V, and no
+    level of x fits both it and XMNG's margin under pb at sf_cold and -20 C.
+    x is held off the supply, so the cascode had nothing left to do. NB now
+    drains into x directly, with 0.21 V or more of margin at every corner.
+
+Self-cascoded copy for vb without headroom at ss_cold
+    vb first came from a self-cascoded fifth-size copy of the P mirror, whose
+    inner node sits only some 0.15 V under VDD. At ss_cold and 1.6 V that copy
+    kept 0.07 V of margin (0.04 V at ss_cold_res_low). A single long device
+    (pfet_01v8_lvt, w = 5 um, l = 20 um) has 0.22 V or more at every corner,
+    and the supply moves vb by under 2 mV.
+
+A wider NB that moved the trim code
+    To feed three reference units, NB was first widened from 1 um to 1.41 um.
+    The bias current then rose 1.3 % less from -20 C to 85 C, the untrimmed
+    slope at tt went from -1.7 ppm/C to -42 ppm/C, and the procedure's codes
+    over ten mismatch samples ran from 10 to 14 at the corners, the row's
+    limit. NB's threshold follows N1's only at the width it was drawn with.
+    NB is now two copies of the old device feeding four reference units (three
+    on x, one diode), which leaves the untrimmed slope at -11 ppm/C at tt and
+    the codes at 8 to 10 there.
+
+A model bin that stopped the simulator at ss and -20 C
+    vb's upper diode was first an nfet_01v8 of w = 0.42 um and l = 20 um. At
+    ss and -20 C its model bin fails BSIM4's parameter check, which ngspice
+    treats as fatal, so the operating point was never reached. The diode is
+    now l = 16 um, and every corner was run at -20, 27 and 85 C.
+
+CI stopped at its pip install
+    On a machine whose system Python refuses pip (externally managed), the
+    CI script stopped at its first pip install. Python packages now go into a
+    virtual environment under build/, made by ``make deps``, whose bin leads
+    PATH so that the benches run the same interpreter, and the script installs
+    python3-venv where the system lacks it.

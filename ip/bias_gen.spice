@@ -2,9 +2,9 @@
 
 * multiplier mirror, self-cascoded
 XP1 p1 pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58   $ large, the mirror ratio sets v0 and most of the bias mismatch
-XPC1 pm pm p1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ wide, holds p1 near 0.19 v under vdd
+XPC1 pm pm p1 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ wide for p1's vsd, long for the gain that keeps p2 off the supply
 XP2 p2 pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XPC2 ng pm p2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XPC2 ng pm p2 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * weak inversion pair, ratio 8
 XNC1 ng ng d1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ wide lvt self-cascode, low vgs leaves n1 its vds
@@ -27,12 +27,24 @@ XRB tap vss vss sky130_fd_pr__res_high_po w=0.35 l=350   $ v0 near 0.31 v at 27 
 
 * square-law converter
 * nb's overdrive is vgs1 - vth + v0, so i = beta v0^2 with the thresholds of n1 and nb cancelling
-XNCB pb ng nb vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XNB nb ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.67 ua at tt in strong inversion
+XNB1 x ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.67 ua at tt in strong inversion; a second copy feeds the fourth pb unit
+XNB2 x ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ copies of one width keep nb's threshold on n1's
 
-* pb diode, two units
-XPB1 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ unit copied by every pb consumer
-XPB2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* pb reference, three units on x and one diode
+* x sits a gate-source voltage under vb, so the three units' vsd follows the supply as the legs' does
+* and their ratio to the legs stays put. mng carries the diode's current and closes the loop that
+* sets pb. The diode keeps a vsd of its own, a quarter of the old error, because a smaller one let
+* the kick leave pb low for tens of microseconds.
+XPB1 x pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ unit copied by every pb consumer
+XPB2 x pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPB3 x pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMNG pb vb x vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ wide lvt, x about 0.6 v and flat over temperature
+XPU pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ a whole unit pulls pb back up after the kick
+
+* bias vb for mng, about 1.12 v at tt
+XPV vb pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ a fifth of the multiplier's mirror, one device for headroom at ss_cold
+XMV1 vb vb mv vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ near its flat point, so vb falls only as fast as mng's vgs
+XMV2 mv mv vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ wide lvt sets x between nb's vdsat and pb, 0.55 to 0.69 v
 
 * start-up
 * The copy current lifts hold through two narrow diodes to within 0.3 to 0.5 V of vdd, which turns the
@@ -57,7 +69,9 @@ Cpm pm vss 10f
 Cng ng vss 10f
 Csrc src vss 3f
 Ctap tap vss 5f
-Cnb nb vss 3f
+Cx x vss 5f
+Cvb vb vss 3f
+Cmv mv vss 2f
 Chold hold vss 3f
 Cmid mid vss 2f
 Ckick kick vss 2f

@@ -26,10 +26,12 @@ EXCEPTIONS = {
 REPLICAS = [
     ("op.sp", "xrepps", "xdut.xbias.xps"),
     ("op.sp", "xreppb", "xdut.xbias.xpb1"),
-    ("bias_op.sp", "xrepnb", "xbias.xnb"),
+    ("op.sp", "xreppu", "xdut.xbias.xpu"),
+    ("bias_op.sp", "xrepnb", "xbias.xnb1"),
     ("bias_op.sp", "xrepps", "xbias.xps"),
     ("bias_op.sp", "xrepnc2", "xbias.xnc2"),
-    ("bias_op.sp", "xrepncb", "xbias.xncb"),
+    ("bias_op.sp", "xrepmng", "xbias.xmng"),
+    ("bias_op.sp", "xreppv", "xbias.xpv"),
     ("bias_op.sp", "xreppc2", "xbias.xpc2"),
     ("ota_op.sp", "xrepmt", "xota.xmt1"),
 ]

@@ -211,3 +211,53 @@ def test_fine_deck_sweeps_the_grid_of_each_code(tmp_path):
     assert "wrdata fine7.txt" in text and "wrdata fine8.txt" in text
     sweep = re.search(r"dc temp -20 85 2.5", text).group(0)
     assert sweep_points(sweep) == trim.GRID_C.tolist()
+
+
+# box tc of a coarse record
+
+def test_interpolated_box_tc_of_a_bow_matches_the_whole_grid():
+    row = table()[8]
+    whole = measure.box_tc_ppm(trim.GRID_C, row)
+    assert trim.interpolated_box_tc_ppm(trim.GRID_C[COARSE_ROWS], row[COARSE_ROWS]) == pytest.approx(whole, rel=1e-9)
+
+
+@pytest.mark.parametrize("slope", [40e-6, -40e-6])
+def test_interpolated_box_tc_of_a_line_is_its_slope_either_way(slope):
+    temps = np.array(trim.COARSE_C)
+    assert trim.interpolated_box_tc_ppm(temps, 0.55 * (1 + slope * (temps - 27.0))) == pytest.approx(40.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("temps, values, message", [
+    (trim.COARSE_C, [0.55, 0.55, float("nan"), 0.55, 0.55, 0.55], "NaN"),
+    ((-20.0, -5.0, 25.0, 25.0, 70.0, 85.0), [0.55] * 6, "do not rise"),
+    (trim.COARSE_C, [0.55] * 5, "matching"),
+    ((27.0,), (0.55,), "at least two"),
+])
+def test_garbled_record_has_no_interpolated_box_tc(temps, values, message):
+    with pytest.raises(ValueError, match=message):
+        trim.interpolated_box_tc_ppm(temps, values)
+
+
+def test_ends_bound_known_answer_in_either_direction():
+    rising = trim.ends_bound_ppm((-20.0, 85.0), (0.55, 0.56))
+    falling = trim.ends_bound_ppm((-20.0, 85.0), (0.56, 0.55))
+    assert rising == falling == pytest.approx(0.01 / 0.56 / 105.0 * 1e6)
+
+
+def test_ends_bound_never_exceeds_the_interpolated_or_whole_grid_tc():
+    ends = [0, -1]
+    for row in np.vstack([table(), table(weights=(1.0, 2.0, 8.0, 4.0), bow_v=4e-7)]):
+        bound = trim.ends_bound_ppm(trim.GRID_C[ends], row[ends])
+        assert bound <= measure.box_tc_ppm(trim.GRID_C, row) + 1e-12
+        assert bound <= trim.interpolated_box_tc_ppm(trim.GRID_C[COARSE_ROWS], row[COARSE_ROWS]) + 1e-12
+
+
+@pytest.mark.parametrize("temps, values", [
+    ((-20.0, 85.0), (0.55, float("nan"))),
+    ((85.0, -20.0), (0.55, 0.56)),
+    ((-20.0, 85.0), (0.55, 0.0)),
+    ((-20.0, 27.0, 85.0), (0.55, 0.55, 0.56)),
+])
+def test_garbled_ends_have_no_bound(temps, values):
+    with pytest.raises(ValueError):
+        trim.ends_bound_ppm(temps, values)

@@ -548,6 +548,8 @@ def main():
     print(f"closure_pct = {closure:.3f}")
     print(f"tc_model_ppm = {reference.box_tc_ppm(code, vdd):.2f}")
     print(f"tc_sim_ppm = {measure.box_tc_ppm(temps, vref):.2f}")
+    for end in (0, 15):
+        print(f"curvature_code{end}_ppm = {reference.curvature_ppm(end, tester.TESTER_VDD):.4f}")
     best = reference.trim_search(vdd)
     print(f"best_code_model = {best}")
     print(f"trim_excess_ppm = {reference.box_tc_ppm(code, vdd) - reference.box_tc_ppm(best, vdd):.2f}")

@@ -26,11 +26,11 @@ def code_lines(code):
     return [f"alterparam {bit}={value}" for bit, value in deck.code_bits(code).items()] + ["reset"]
 
 
-def coarse_deck(run_dir, env):
-    lines = ["trim sweep of every code on the coarse points"]
+def coarse_deck(run_dir, env, codes=model.CODES):
+    lines = ["trim sweep on the coarse points"]
     lines += deck.top_lines(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], 0)
     lines += [".control", "set num_threads=1"]
-    for code in model.CODES:
+    for code in codes:
         lines += code_lines(code)
         for number, sweep in enumerate(COARSE_SWEEPS):
             # wrdata overwrites its file unless appendwrite is set
@@ -83,20 +83,59 @@ def grid_tc_ppm(code, coarse, fine):
     return measure.box_tc_ppm(fine[0], fine[1]), difference
 
 
-def grid_slope(temps, values):
-    """Slope of the straight line fitted over the 2.5 C grid, in units of values per C.
+def on_grid(temps, values):
+    """The record on the 2.5 C grid from its first to its last temperature.
 
-    A record of a few points is taken through its interpolating polynomial first. On the six
-    coarse points that gives the fit of the whole grid within 0.01 ppm/C of VREF at every corner.
+    A record of a few points is taken through its interpolating polynomial, which passes
+    through each of its points. A longer record is returned as it is.
     """
     temps = np.asarray(temps, dtype=float)
     values = np.asarray(values, dtype=float)
-    if temps.size <= INTERPOLATED_POINTS:
-        centre, half = 0.5 * (temps[0] + temps[-1]), 0.5 * (temps[-1] - temps[0])
-        polynomial = np.polyfit((temps - centre) / half, values, temps.size - 1)
-        temps = np.arange(temps[0], temps[-1] + 1e-9, GRID_C[1] - GRID_C[0])
-        values = np.polyval(polynomial, (temps - centre) / half)
-    return float(np.polyfit(temps, values, 1)[0])
+    if temps.ndim != 1 or temps.shape != values.shape or temps.size < 2:
+        raise ValueError(f"record needs matching temperatures and values, at least two, "
+                         f"got {temps.size} and {values.size}")
+    if not (np.all(np.isfinite(temps)) and np.all(np.isfinite(values))):
+        raise ValueError("record holds NaN or infinity")
+    if np.any(np.diff(temps) <= 0):
+        raise ValueError(f"record temperatures do not rise: {temps.tolist()}")
+    if temps.size > INTERPOLATED_POINTS:
+        return temps, values
+    centre, half = 0.5 * (temps[0] + temps[-1]), 0.5 * (temps[-1] - temps[0])
+    polynomial = np.polyfit((temps - centre) / half, values, temps.size - 1)
+    grid = np.arange(temps[0], temps[-1] + 1e-9, GRID_C[1] - GRID_C[0])
+    return grid, np.polyval(polynomial, (grid - centre) / half)
+
+
+def grid_slope(temps, values):
+    """Slope of the straight line fitted over the 2.5 C grid, in units of values per C.
+
+    On the six coarse points, the interpolating polynomial gives the fit of the whole grid
+    within 0.01 ppm/C of VREF at every corner.
+    """
+    return float(np.polyfit(*on_grid(temps, values), 1)[0])
+
+
+def interpolated_box_tc_ppm(temps, vref):
+    """Box TC over the 2.5 C grid of a record's interpolating polynomial, in ppm/C."""
+    return measure.box_tc_ppm(*on_grid(temps, vref))
+
+
+def ends_bound_ppm(temps, vref):
+    """Least box TC over the grid that a record of its two end points allows, in ppm/C.
+
+    The grid's value at 27 C lies at most the grid's spread above the lower end, and the spread
+    over that sum grows with the spread, so the ends' difference over the higher end never
+    exceeds the TC of the whole grid or of any record that holds both ends.
+    """
+    temps = np.asarray(temps, dtype=float)
+    vref = np.asarray(vref, dtype=float)
+    if temps.shape != (2,) or vref.shape != (2,):
+        raise ValueError(f"need the two end points, got {temps.size} temperatures and {vref.size} values")
+    if not (np.all(np.isfinite(temps)) and np.all(np.isfinite(vref))) or temps[1] <= temps[0]:
+        raise ValueError(f"end points must be finite and rise in temperature: {temps.tolist()} {vref.tolist()}")
+    if np.any(vref <= 0):
+        raise ValueError(f"end values must be positive: {vref.tolist()}")
+    return float(abs(vref[1] - vref[0]) / vref.max() / (temps[1] - temps[0])) * 1e6
 
 
 def slope_ppm(temps, vref):
