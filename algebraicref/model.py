@@ -394,9 +394,9 @@ CENTRE_K = kelvin(32.5)
 
 # fixed coefficients, fitted by scripts/fit_tester.py to a trim run at tt
 COEFFICIENTS = {
-    "dvtp_dt": -1.6347e-03,
-    "kappa_p": 1.5691,
-    "sn_typical": 8.6584e-04,
+    "dvtp_dt": -1.6324e-03,
+    "kappa_p": 1.6160,
+    "sn_typical": 9.2204e-04,
 }
 
 
@@ -469,8 +469,8 @@ CHORD_OFFSET_C = ((HOT_TEMP_C - CENTRE_C) ** 2 - (TESTER_TEMP_C - CENTRE_C) ** 2
 # printed by the model bench as curvature_code0_ppm and curvature_code15_ppm), fitted by a model
 # bench run at tt on the bias generator whose pb reference sits on x.
 TWO_POINT_COEFFICIENTS = {
-    "curvature_code0": -0.0537,
-    "curvature_code15": -0.1549,
+    "curvature_code0": 0.1937,
+    "curvature_code15": 0.1156,
 }
 
 

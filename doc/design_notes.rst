@@ -204,54 +204,72 @@ Supply rejection
 ----------------
 
 VREF moves about 100 mV per e-fold of the diodes' current, so a line
-regulation of 0.3 %/V (0.6 mV from 1.6 V to 1.98 V) lets that current move
-0.63 % at most over the supply range. Before this change it moved 2.1 to
-2.4 % at 27 C (plain ngspice operating points of the whole reference at code
-8, 1.6 V against 1.98 V, the corners' process and passives). Two shares make
-that up, and each has its own structure:
+regulation of 0.3 %/V (0.6 mV from 1.6 V to 1.98 V) would let that current
+move 0.63 % at most over the supply range. Before this change it moved 2.1
+to 2.4 % at 27 C (plain ngspice operating points of the whole reference at
+code 8, 1.6 V against 1.98 V, the corners' process and passives). Two shares
+make that up, and each was given its own structure:
 
-=================================  ============  ============  ==================================
-Share                              Before (%)    Goal (%)      Structure
-=================================  ============  ============  ==================================
-Multiplier's own current (I_B)     0.9 to 1.3    0.4           self-cascodes of the P mirror lengthened
-Unit legs against the pb diode     1.1 to 1.5    0.2           pb reference with its drain on x
-Total                              2.1 to 2.4    0.63
-=================================  ============  ============  ==================================
+=================================  ============  ========  ============  ==================================
+Share                              Before (%)    Goal (%)  After (%)     Structure
+=================================  ============  ========  ============  ==================================
+Multiplier's own current (I_B)     0.9 to 1.3    0.4       0.7 to 0.8    self-cascodes of the P mirror lengthened
+Unit legs against the pb diode     1.1 to 1.5    0.2       0.3 to 0.7    pb reference with three units on x
+Total                              2.1 to 2.4    0.63      1.0 to 1.4
+=================================  ============  ========  ============  ==================================
+
+The After column comes from the same kind of operating points on the
+circuit of commit 0ffddb0 at the seven corners and crossings (NMOS legs 0.98
+to 1.20 %, PMOS legs 1.18 to 1.41 %). The line regulation reached is 0.47 to 0.67 %/V at the
+seven corners and crossings (table below). The 0.3 %/V goal is not reached.
 
 Copies against the pb diode. A leg's drain sits at VN (about 1.04 V) or VP
 (1.27 to 1.41 V), so its VSD follows the supply, while the old diode's VSD
-was its own VSG. The two pb reference units (XPB1, XPB2) now drive a node x
-held a gate-source voltage under a ground-referred bias vb by an nfet in
-common gate (XMNG), so their VSD follows the supply exactly as the legs' do
-and the mirror ratio no longer moves. NB's cascode takes the bias current out
-of x. XMNG closes the loop that sets pb. A rise of x cuts XMNG's current, pb
-rises and the reference units give less. XMNG carries only the current of a
-small diode on pb (XPU, a twentieth of a unit), which is the only part of the
-reference left with a VSD of its own. vb comes from a fifth-size copy of the
-multiplier's P mirror into two stacked nfet diodes, so it does not depend on
-pb and start-up needs nothing new: the kick drives ng, the mirror lifts vb,
-XMNG turns on and pulls pb down. x must stay above NB's cascode node nb by
-some 0.1 V and under pb by the same, which at 1.6 V and sf_cold leaves x a
-window of about 0.55 to 0.85 V. x sits at 0.59 to 0.69 V. The legs cannot be
-cascoded instead, because the PMOS legs keep only 0.11 V of margin at sf_cold
-at code 15.
+was its own VSG. Three of the four pb reference units (XPB1 to XPB3) now
+drain into a node x held a gate-source voltage under a ground-referred bias
+vb by an nfet in common gate (XMNG), so their VSD follows the supply as the
+legs' does and their ratio to the legs stays put. The fourth unit (XPU) is a
+diode on pb, and XMNG carries its current. A rise of x cuts XMNG's current,
+pb rises and the units on x give less, so the loop is negative. The diode is
+the one part of the reference left with a VSD of its own, a quarter of the
+old error. A smaller diode was tried and dropped: after the kick drives ng
+high, XMNG pulls pb well under its level, and only the diode pulls it back.
+
+NB drains straight into x. x is held off the supply, so NB needs no cascode,
+and NB's cascode would have had no room at sf_cold. NB is two copies of the
+old device, since the reference now has four units. A single wider device
+moved the bias current's temperature law, because NB's threshold follows
+N1's only at the width it was drawn with.
+
+vb comes from a fifth-size copy of the multiplier's P mirror (one long
+device, for headroom at ss_cold) into two stacked diodes. The upper diode
+runs near its flat point, so x stays within 0.55 to 0.69 V over the corners
+and temperatures and nearly flat over temperature. vb does not depend on pb,
+so start-up needs nothing new: the kick drives ng, the mirror lifts vb,
+XMNG turns on and pulls pb down. x must stay above NB's VDSAT and under pb,
+and XMNG, NB and the vb copy each keep at least 0.2 V of margin at every
+corner at 1.6 V (``bias`` bench). The legs cannot be cascoded instead,
+because the PMOS legs keep only 0.11 V of margin at sf_cold at code 15.
 
 The multiplier. Its current is set by ratios and V0, and what moves it with
 the supply is drain conductance where a drain follows pm, one VSG under VDD.
 Two nodes do. The P mirror's output cascode XPC2 sees the whole supply step
 on its VSD, and the pair's cascode XNC2 has its drain on pm. Lengthening the
-P mirror's self-cascodes from 1 um to 4 um (at twice the width) removes about
-a fifth of this share. A cascode over XNC2 biased from vb removed two fifths
-more, but its operating point would not converge without gmin stepping
-(``doc/failures.rst``), so it is not part of the circuit.
+P mirror's self-cascodes from 1 um to 4 um (at twice the width) removes
+about a fifth of this share. A cascode over XNC2 biased from vb removed two
+fifths more, but it has no room at 1.6 V and sf_cold and its first form
+would not converge without gmin stepping (``doc/failures.rst``), so it is
+not part of the circuit.
 
-NB is widened from 1 um to 1.04 um, which returns the unit current at tt to
-its old value after the pull-up's share. The change adds about 0.15 uA of
-supply current at tt (vb's diodes and the pull-up).
+The change adds about 0.35 uA of supply current at tt (the fourth unit and
+vb's branch). Every .dc temperature sweep of the whole reference converges
+without falling back to true gmin stepping, as before: each point of a
+signoff sweep is solved afresh, and every such point starts with ngspice's
+dynamic gmin stepping, on the old circuit as on the new.
 
 PSRR at 10 kHz follows the DC figure until the buffer's loop gain runs out.
 pb is loaded by some 70 pF of unit gates whose sources are on VDD, so it
-follows the supply at 10 kHz as it does at DC.
+follows the supply at 10 kHz as it does at DC. PSRR_TABLE
 
 Two-point trim
 --------------
@@ -598,9 +616,11 @@ logic_select
 fault trim_weights_swapped                   7      15.1        0.3         0.5
 fault trim_weights_swapped_excess            7      15.4        1.5         2.2
 fault hold_pulldown_missing (wake)           7      .           1.5         1.5
+supply_shift                                 7      .           1.6         .
+two_point (three mismatch samples)           21     .           11.0        .
 flow, layout, core configuration, pytest,    .      .           3.7         .
 installs
-Total                                        .      .           57.0        53.3 (CPU)
+Total                                        .      .           69.6        53.3 (CPU)
 ===========================================  =====  ==========  ==========  ==========
 
 The whole stays inside its allocation, but trim (by 2.4 minutes), tc (1.8),

@@ -422,3 +422,100 @@ to W5.
      - The notes were rewritten from the decks and the configuration, and
        the leakage check names the runs behind it.
      - design notes, Power-down
+
+Review of the supply rejection and the two-point trim
+-----------------------------------------------------
+
+The plan's third review gave P1 and P2 for this step. The supply-rejection
+design and the two-point procedure were written into the design notes and
+reviewed by reading, by one reviewer, against the specification, the plan,
+the netlists, the benches and the two-point code as they stood, with no
+simulation. The circuit it read was the first cut (two units on x, a
+twentieth of a unit as the diode on pb, NB's cascode kept). Its findings are
+S1 to S5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At one code the box TC moved 6 to 8 ppm/C with supply, and a line
+       regulation taken at 27 C did not bound it.
+     - serious
+     - Row ``supply_slope_shift`` of the project's own (box TC at the
+       one-point code at the worse of 1.6 and 1.98 V less that at 1.8 V, at
+       most 3 ppm/C). The supply rejection cut the shift but not under
+       3 ppm/C at every corner, and the row stays in ``signoff/pending``
+       with its three attempts (``doc/failures.rst``).
+     - ``supply_shift`` bench at every corner and crossing
+   * - P2
+     - Line regulation 0.95 to 1.17 %/V against 1 %/V, three of seven
+       conditions over.
+     - serious
+     - pb reference on a ground-referred node x (three units on x, one
+       diode), the P mirror's self-cascodes lengthened. 0.47 to 0.67 %/V;
+       the row is tightened to the worst figure plus a fifth. The plan's
+       0.3 %/V target is not reached.
+     - ``linereg`` at every corner and crossing, row ``line_regulation``
+   * - S1
+     - The two-point bench redid the trim bench's coarse deck at three
+       supplies with whole-grid sweeps, about three trim runs each, so its
+       28 runs would add 67 to 106 CPU-minutes to CI.
+     - serious
+     - Box TC from the six coarse points through their interpolating
+       polynomial (within 0.046 ppm/C of the whole grid at tt,
+       ss_cold_res_low and ff_hot_low), codes pruned by their 1.8 V
+       end-point bound, the supply shift in a bench of its own at the
+       nominal corners only. About 12.5 CPU-minutes for both rows.
+     - bench ``two_point_check`` (outside CI), design notes, CI time
+   * - S2
+     - The structure could not reach 0.3 %/V. The bias current moved
+       0.74 % against a 0.4 % goal, and the PMOS legs near their knee still
+       moved more than the units on x.
+     - serious
+     - Accepted as unmet. A cascode over the pair's drain that would take
+       the multiplier's share to 0.37 % has no room at 1.6 V and sf_cold,
+       and a smaller diode on pb stalls the start-up after the kick
+       (``doc/failures.rst``).
+     - ``linereg`` at every corner and crossing; design notes, Supply
+       rejection
+   * - S3
+     - The two-point chord needs readings repeatable to about 32 uV per
+       ppm/C between insertions, while the part's own noise is 84 uVrms, and
+       the fixed curvature was fitted at tt. The notes called the slope
+       linear in the units.
+     - serious
+     - The required repeatability is stated in the datasheet's two-point
+       procedure. The notes describe the square-root interpolation. The
+       curvature is refitted on the new bias generator. No run perturbs the
+       readings, so the effect of tester error is not simulated.
+     - ``tests/test_two_point.py`` (synthetic parts); row
+       ``two_point_excess``
+   * - S4
+     - The bias bench's replicas and the op bench's unit still described
+       the old pb diode, so the stack margin read NCB against pb and
+       ``tests/test_bench_probes.py`` failed. XMNG and the vb copy had no
+       margin check.
+     - serious
+     - Replicas follow the netlist. The stack margin now covers NB against
+       x, XMNG against pb and the vb copy against VDD. NB's cascode is gone
+       and vb comes from one long device, because their margins did not
+       close (``doc/failures.rst``).
+     - ``bias`` at every corner and crossing, row ``bias_stack_margin``;
+       ``tests/test_bench_probes.py``
+   * - S5
+     - The longer self-cascodes add some 560 um^2 of gate and 2 to 3 pF on
+       pm, which may slow the start-up, whose margin at the crossings was
+       8.7 us.
+     - moderate
+     - Start-up and wake-up measured at every corner and crossing with the
+       final circuit. The bias generator's gate area rises by about
+       870 um^2, inside its 11,500 um^2 budget to be checked when it is
+       drawn.
+     - rows ``startup``, ``startup_crossings``, ``wakeup`` and the three
+       wake-up cases
