@@ -73,10 +73,10 @@ diodes' overdrive:
   into the pb diode. The kit's corners move thresholds only, and NB's
   threshold tracks N1's, so I_B depends neither on the sheet nor on the
   threshold corner.
-* The pair, NB and the P mirror are self-cascoded with wide devices, which
-  holds I_B to within 0.9 to 1.3 % between 1.6 V and 1.98 V (plain ngspice
-  operating points of bias_gen alone at the seven corners' process and
-  temperature, loaded by one unit leg held at 0.9 V).
+* The pair and the P mirror are self-cascoded with wide devices. NB's
+  current goes into x, the node on which three of the four pb reference
+  units drain (Supply rejection). I_B moves 0.55 to 0.61 % between 1.6 V and
+  1.98 V at 27 C.
 * The start-up leg senses a pb copy and kicks ng, as before.
 
 The sheet now moves VREF by 7.6 mV between the res corners at ss (31 mV
@@ -210,18 +210,18 @@ to 2.4 % at 27 C (plain ngspice operating points of the whole reference at
 code 8, 1.6 V against 1.98 V, the corners' process and passives). Two shares
 make that up, and each was given its own structure:
 
-=================================  ============  ========  ============  ==================================
+=================================  ============  ========  ============  ==============================================
 Share                              Before (%)    Goal (%)  After (%)     Structure
-=================================  ============  ========  ============  ==================================
-Multiplier's own current (I_B)     0.9 to 1.3    0.4       0.7 to 0.8    self-cascodes of the P mirror lengthened
+=================================  ============  ========  ============  ==============================================
+Multiplier's own current (I_B)     0.9 to 1.3    0.4       0.55 to 0.61  pair's cascodes widened, P mirror's lengthened
 Unit legs against the pb diode     1.1 to 1.5    0.2       0.3 to 0.7    pb reference with three units on x
-Total                              2.1 to 2.4    0.63      1.0 to 1.4
-=================================  ============  ========  ============  ==================================
+Total                              2.1 to 2.4    0.63      0.85 to 1.24
+=================================  ============  ========  ============  ==============================================
 
 The After column comes from the same kind of operating points on the
-circuit of commit 0ffddb0 at the seven corners and crossings (NMOS legs 0.98
-to 1.20 %, PMOS legs 1.18 to 1.41 %). The line regulation reached is 0.47 to 0.67 %/V at the
-seven corners and crossings (table below). The 0.3 %/V goal is not reached.
+circuit of commit 422dd66 at the seven corners and crossings (NMOS legs 0.85
+to 0.98 %, PMOS legs 1.01 to 1.24 %). The line regulation reached is given
+per corner below. The 0.3 %/V goal is not reached.
 
 Copies against the pb diode. A leg's drain sits at VN (about 1.04 V) or VP
 (1.27 to 1.41 V), so its VSD follows the supply, while the old diode's VSD
@@ -254,15 +254,22 @@ because the PMOS legs keep only 0.11 V of margin at sf_cold at code 15.
 The multiplier. Its current is set by ratios and V0, and what moves it with
 the supply is drain conductance where a drain follows pm, one VSG under VDD.
 Two nodes do. The P mirror's output cascode XPC2 sees the whole supply step
-on its VSD, and the pair's cascode XNC2 has its drain on pm. Lengthening the
-P mirror's self-cascodes from 1 um to 4 um (at twice the width) removes
-about a fifth of this share. A cascode over XNC2 biased from vb removed two
-fifths more, but it has no room at 1.6 V and sf_cold and its first form
-would not converge without gmin stepping (``doc/failures.rst``), so it is
-not part of the circuit.
+on its VSD, and the pair's cascode XNC2 has its drain on pm, so the step
+reaches N2's drain through XNC2's finite gain. N2 sits some 0.14 V above its
+knee, where its drain conductance is high. Lengthening the P mirror's
+self-cascodes from 1 um to 4 um (at twice the width) removes about a fifth
+of this share. Doubling the width of the pair's cascodes (XNC1, XNC2, lvt,
+w = 160 um) lowers their VGS, gives the pair more VDS and removes a fifth
+more. It also halves the rise of the line regulation from -20 C to 85 C
+(0.45 to 0.59 %/V at tt against 0.50 to 0.78 %/V), which is what moves the
+output's slope with supply. A cascode over XNC2 biased from vb removed two
+fifths of the share, but it has no room at 1.6 V and sf_cold and its first
+form would not converge without gmin stepping, and a pair of l = 8 um cut the
+share to 0.6 % but tripled the curvature left after trim
+(``doc/failures.rst``). Neither is part of the circuit.
 
-The change adds about 0.35 uA of supply current at tt (the fourth unit and
-vb's branch). Every .dc temperature sweep of the whole reference converges
+The change adds about 0.9 uA of supply current at tt (the fourth unit, vb's
+branch and a slightly higher leg current), inside the 1 uA allowed. Every .dc temperature sweep of the whole reference converges
 without falling back to true gmin stepping, as before: each point of a
 signoff sweep is solved afresh, and every such point starts with ngspice's
 dynamic gmin stepping, on the old circuit as on the new.
@@ -275,22 +282,47 @@ Two-point trim
 --------------
 
 The one-point procedure predicts the output's slope from readings at 27 C
-and stays the default. The two-point procedure measures it. A second
-insertion at 85 C reads VREF at two codes, as the first insertion does at
-27 C, and the chord slope of each code from 27 C to 85 C follows. The slope
-is close to linear in the number of PMOS units, so two codes give every
-code's chord. The chord from 27 C to 85 C is not the slope at the centre of
--20 to 85 C: for VREF = a + b (T - 32.5) + c (T - 32.5)^2 the chord is
-b + 47 c, so the model's curvature c is taken off before the code whose box
-TC over -20 to 85 C is least is chosen. The procedure takes no corner name.
+and stays the default. The two-point procedure measures it. At each of two
+insertions, 27 C and 85 C, the tester powers the part at 1.8 V and reads
+VREF at codes 4 and 12 with the bias copy selected and TPIN held at 0.9 V,
+as the one-point VREF reading is taken, 100 us after each setting
+(``algebraicref/tester.py``). Each code's chord slope from 27 C to 85 C
+follows, in ppm/C of its 27 C value. Chord and curvature both follow the
+PMOS legs' overdrive, so they are taken as lines in the square root of the
+PMOS units, which on the model at tt leaves 0.7 ppm/C at code 8 between the
+two read codes (a line in the units leaves 3 ppm/C). The chord from 27 C to
+85 C is not the slope at the centre of -20 to 85 C: for
+VREF = a + b (T - 32.5) + c (T - 32.5)^2 the chord is b + 47 c. The model's
+curvature c at tt and 1.8 V (0.19 ppm/C^2 at code 0 and 0.12 at code 15,
+from the model bench at tt) is taken off each chord, and the code whose
+parabola has the least box TC over -20 to 85 C is written
+(``model.pick_code_two_point``). The procedure takes no corner name, and a
+missing, non-positive or repeated reading stops it.
 
 No trim at one supply removes the slope's shift with supply, so the
 two-point row is relative. The code it picks is judged by its box TC at the
 worst of 1.6, 1.8 and 1.98 V, against the best of all 16 codes judged the
 same way, and may be at most 2 ppm/C worse, at every corner and crossing
-with three mismatch samples. A second row holds the slope's shift with
-supply at the one-point code to 3 ppm/C (box TC at the worse of 1.6 and
-1.98 V less that at 1.8 V).
+with three mismatch samples. The bench (``two_point``) records each code on
+the six coarse points of the trim bench and takes its box TC from their
+interpolating polynomial on the 2.5 C grid, which lies within 0.046 ppm/C of
+whole-grid sweeps at tt, ss_cold_res_low and ff_hot_low (bench
+``two_point_check``, outside CI). All 16 codes are first recorded at -20 C
+and 85 C at 1.8 V. Their end-point spread is a lower bound of each code's
+box TC at the worst supply, so only codes whose bound lies under the best
+worst-supply figure found are recorded at all three supplies. A second row
+holds the slope's shift with supply at the one-point code to 3 ppm/C (box
+TC at the worse of 1.6 and 1.98 V less that at 1.8 V), from the nominal
+runs of bench ``supply_shift``.
+
+The two-point row misses at three of 21 samples, each by one code (up to
+4.98 ppm/C at ff_hot), and stays in ``signoff/pending``. The curvature of a
+part at each supply varies from part to part by more than the pick can
+stand, and the procedure reads one supply. The attempts to cure that are in
+``doc/failures.rst``. A 32 uV difference between the two insertions' readings
+moves a chord by 1 ppm/C, so the tester must repeat VREF to well under that
+between insertions, against the part's own 84 uVrms of noise from 10 Hz to
+100 kHz. No run perturbs the readings.
 
 Crossings
 ---------

@@ -304,3 +304,39 @@ CI stopped at its pip install
     virtual environment under build/, made by ``make deps``, whose bin leads
     PATH so that the benches run the same interpreter, and the script installs
     python3-venv where the system lacks it.
+
+Slope shift with supply over 3 ppm/C (three attempts)
+    The row holds the box TC at the one-point code at the worse of 1.6 V and
+    1.98 V, less that at 1.8 V, to 3 ppm/C (runs of the supply_shift bench
+    with ``signoff sim`` at each corner). The circuit before the supply
+    rejection gave 5.80 ppm/C at tt. First attempt: the pb reference on x
+    with lengthened P-mirror self-cascodes (commit 0ffddb0) gave 3.45 to
+    4.61 ppm/C, because the line regulation still rose from 0.50 %/V at
+    -20 C to 0.78 %/V at 85 C (tt), which tilts the output's slope between
+    supplies by about 10 ppm/C. Second attempt: a pair of l = 8 um gave 0.38
+    to 0.49 ppm/C at tt, sf_cold and ff_hot, but only because the box TC at
+    the best code rose from 5.0 to 13.1 ppm/C at tt, and a large curvature
+    hides a tilt. The pair stays at l = 4 um. Third attempt: the pair's
+    cascodes widened to w = 120 um gave 2.42 to 3.56 ppm/C, and to
+    w = 160 um 1.36 to 2.75 ppm/C at the seven corners and crossings with
+    6.0 ppm/C at the best code at tt. The row is met with the second width.
+
+Two-point code one step off the best (attempts)
+    The two-point procedure picks its code from chords at 1.8 V, while its
+    row judges every code at the worst of three supplies, where neighbouring
+    codes differ by 5 to 9 ppm/C. With the tester's tt curvature it picked
+    the code next to the best at tt (sample 2, 4.79 ppm/C over) and ff_hot
+    (sample 2, 9.13 ppm/C over) on commit 0ffddb0. Procedures replayed on
+    readings of every code at every supply at both insertions, 21 samples
+    (outside CI): reading all three supplies and taking the worst predicted
+    supply left tt sample 2 at 4.79 and raised ff_hot_low sample 2 from 0 to
+    9.50. A third code and a quadratic fit changed nothing. The simulated
+    curvature of each part cleared the three misses but left two under
+    1 ppm/C and added one of 6.3. Per-supply curvatures from a nominal run,
+    a supply-dependent curvature fitted at tt, and curvatures predicted from
+    the part's own 27 C and 85 C readings (off by 0.07 to 0.14 ppm/C^2,
+    against 0.01 that decides a pick) did not clear ff_hot. The curvature at
+    each supply varies from part to part by more than the pick can stand,
+    and the chord less 47 times the curvature is itself 1 to 2 ppm/C off the
+    fitted slope. Without a third temperature the row cannot be met by the
+    procedure alone.
