@@ -605,8 +605,12 @@ time (user plus system of ``time bash .ci/run``) is held to 60 % of that of
 commit a64a533, both measured one after the other on the same machine.
 The allocation below was written before the power-down benches were built
 and corrected after the design review (run counts from the configuration).
-It sums to 57 CPU-minutes. Measured one after the other on a quiet machine
-with 8 cores, each a clean clone with an empty HOME:
+It summed to 57 CPU-minutes. The supply-shift and two-point rows add 14.6
+CPU-minutes (7 nominal runs of about 13 s and 21 sample runs of about 37 s,
+which also run the one-point procedure on each part), which brings it to
+71.6 CPU-minutes against the 72.3 that 60 % of a64a533 allows. Measured one
+after the other on a quiet machine with 8 cores, each a clean clone with an
+empty HOME:
 
 =========  ===========  ===============================  =========
 Commit     Wall time    CPU time (user plus system)      Share
@@ -649,10 +653,10 @@ fault trim_weights_swapped                   7      15.1        0.3         0.5
 fault trim_weights_swapped_excess            7      15.4        1.5         2.2
 fault hold_pulldown_missing (wake)           7      .           1.5         1.5
 supply_shift                                 7      .           1.6         .
-two_point (three mismatch samples)           21     .           11.0        .
+two_point (three mismatch samples)           21     .           13.0        .
 flow, layout, core configuration, pytest,    .      .           3.7         .
 installs
-Total                                        .      .           69.6        53.3 (CPU)
+Total                                        .      .           71.6        53.3 (CPU)
 ===========================================  =====  ==========  ==========  ==========
 
 The whole stays inside its allocation, but trim (by 2.4 minutes), tc (1.8),

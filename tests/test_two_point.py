@@ -348,3 +348,9 @@ def test_record_curvature_of_a_parabola_is_its_second_order_term():
     temps = np.array(trim.COARSE_C)
     record = (temps, vref((0.55, 3.0, -0.12), temps))
     assert two_point.curvature_ppm(record) == pytest.approx(-0.12, rel=1e-6)
+
+
+def test_unknown_mode_stops_before_any_run():
+    from algebraicref.benches import two_point
+    with pytest.raises(SystemExit, match="unknown mode"):
+        two_point.main(["sideways"])
