@@ -1,9 +1,12 @@
 Design notes
 ============
 
-Figures in this file come from ``signoff run signoff/algebraicref.toml`` of
-commit 6c8cf29 with the core extracted from its layout (capacitance only) and
-the other blocks as schematics, unless a paragraph names another run. DC
+Figures in the sections Tester procedure, Untrimmed spread, Supply rejection
+and Two-point trim come from ``signoff run signoff/algebraicref.toml`` of
+commit d8cc192, and those of the other sections from the same run of commit
+6c8cf29, before the supply rejection, in both cases with the core extracted
+from its layout (capacitance only) and the other blocks as schematics,
+unless a paragraph names another run. DC
 figures are the same on the schematic, because the extraction adds
 capacitance only.
 
@@ -137,7 +140,8 @@ NMOS overdrive follows the bias generator's resistor ratio, so the NMOS slope
 is taken at its typical value. The procedure returns the code whose predicted
 slope is nearest zero. Its fixed coefficients were fitted by
 ``scripts/fit_tester.py`` to a trim run at tt, where the PMOS slope fit leaves
-0.4 uV/K at most.
+0.3 uV/K at most. They were fitted again for the bias generator of the
+supply rejection, whose current law differs.
 
 Per corner, from the same run (TC is the box figure after the trim at the
 worst of 1.6, 1.8 and 1.98 V, codes over mismatch are those the procedure
@@ -147,14 +151,21 @@ picked for ten samples):
 Corner             Procedure  Best code  TC after    Codes over
                    code                  trim        mismatch
 =================  =========  =========  ==========  ===============
-tt                 7          8          12.5        7 to 9
-ss_cold            9          10         12.0        8 to 10
-ff_hot             6          6          7.2         5 to 7
-sf_cold            7          8          8.9         6 to 8
-fs_cold            8          9          14.2        7 to 9
-ss_cold_res_low    7          7          13.2        6 to 8
-ff_hot_low         8          9          15.8        7 to 9
+tt                 6          6          8.4         5 to 6
+ss_cold            7          6          12.0        6 to 8
+ff_hot             4          5          16.5        4 to 5
+sf_cold            5          6          9.5         4 to 6
+fs_cold            6          7          10.0        6 to 7
+ss_cold_res_low    5          4          19.2        5 to 6
+ff_hot_low         6          8          23.5        5 to 7
 =================  =========  =========  ==========  ===============
+
+The procedure misses the best code by two at ff_hot_low, where it predicts
+an untrimmed slope of 24.0 ppm/C against 0.1 ppm/C simulated, and by one at
+five other corners. Before the supply rejection it missed by at most one
+(10.5 ppm/C at most against the best code, now 20.2 at ff_hot_low). The
+error is largest at the two crossings of process and resistor sheet, and its
+cause in the new bias generator was not isolated.
 
 Untrimmed spread and mismatch budget
 ------------------------------------
@@ -165,20 +176,21 @@ The untrimmed VREF and its 3-sigma over 30 samples:
 Corner             VREF (V)  3-sigma (V)          Line reg.    PSRR
                                                   (%/V)        (dB)
 =================  ========  ===================  ===========  ======
-tt                 0.5503    0.5410 to 0.5589     1.05         39.9
-ss_cold            0.5537    0.5438 to 0.5628     1.12         38.1
-ff_hot             0.5488    0.5397 to 0.5570     0.99         38.8
-sf_cold            0.5545    0.5447 to 0.5635     1.11         38.9
-fs_cold            0.5435    0.5343 to 0.5518     1.00         39.5
-ss_cold_res_low    0.5613    0.5517 to 0.5700     1.17         38.4
-ff_hot_low         0.5367    0.5273 to 0.5453     0.95         39.0
+tt                 0.5502    0.5420 to 0.5587     0.482        40.2
+ss_cold            0.5544    0.5456 to 0.5634     0.502        38.0
+ff_hot             0.5482    0.5404 to 0.5563     0.470        40.1
+sf_cold            0.5549    0.5463 to 0.5639     0.513        39.5
+fs_cold            0.5436    0.5357 to 0.5518     0.465        39.6
+ss_cold_res_low    0.5622    0.5537 to 0.5709     0.522        39.0
+ff_hot_low         0.5373    0.5292 to 0.5457     0.454        39.3
 =================  ========  ===================  ===========  ======
 
-The stretch row of the untrimmed 3-sigma at every corner misses at
-ff_hot_low (0.5273 V, 0.7 mV low; 0.5267 V in the run of 96a5c49). The run of 0439161, whose circuit differs
-only in the control logic's netlist, gave 0.5247 V there and 0.5737 V at
-ss_cold_res_low, because a netlist with other devices draws other mismatch
-values for the same seeds, so 30 samples fix the sigma to about 13 %. The budget below splits the sigma at ss_cold by
+The stretch row of the untrimmed 3-sigma at every corner is met, with
+1.2 mV to spare at ff_hot_low and 1.3 mV at ss_cold_res_low. It missed at
+ff_hot_low before (0.5273 V in the run of 6c8cf29), and a netlist with other
+devices draws other mismatch values for the same seeds, so 30 samples fix
+the sigma to about 13 % and the margin is thin. The budget below, from the
+circuit before the supply rejection, splits the sigma at ss_cold by
 contributor (``make budget``: schematic, 30 samples, ``benches/budget.sp``
 and ``scripts/mismatch_budget.py``). The diodes' voltages are regressed on
 the logarithm of their own currents, and each current is split into the bias
@@ -220,8 +232,10 @@ Total                              2.1 to 2.4    0.63      0.85 to 1.24
 
 The After column comes from the same kind of operating points on the
 circuit of commit 422dd66 at the seven corners and crossings (NMOS legs 0.85
-to 0.98 %, PMOS legs 1.01 to 1.24 %). The line regulation reached is given
-per corner below. The 0.3 %/V goal is not reached.
+to 0.98 %, PMOS legs 1.01 to 1.24 %). The line regulation reached is 0.45
+to 0.52 %/V at the seven corners and crossings (table under Untrimmed
+spread), and its row is tightened to 0.63 %/V. The 0.3 %/V goal is not
+reached.
 
 Copies against the pb diode. A leg's drain sits at VN (about 1.04 V) or VP
 (1.27 to 1.41 V), so its VSD follows the supply, while the old diode's VSD
@@ -276,7 +290,12 @@ dynamic gmin stepping, on the old circuit as on the new.
 
 PSRR at 10 kHz follows the DC figure until the buffer's loop gain runs out.
 pb is loaded by some 70 pF of unit gates whose sources are on VDD, so it
-follows the supply at 10 kHz as it does at DC. PSRR_TABLE
+follows the supply at 10 kHz as it does at DC. The PSRR is 44 to 52 dB at
+low frequency and 38.0 to 40.2 dB at 10 kHz (table under Untrimmed spread),
+against the 45 dB aimed at. The low-frequency figure rose by 4 to 7 dB with
+this change and the 10 kHz figure by at most 1 dB, so at 10 kHz something else
+sets it, most likely the buffer's own path, which this change leaves alone.
+No run splits it.
 
 Two-point trim
 --------------

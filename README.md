@@ -1,6 +1,6 @@
 # AlgebraicRef
 
-AlgebraicRef is an all-MOS 0.55 V voltage reference IP on SKY130 for a wearable biosensor chip. It runs from 1.6 V to 1.98 V over -20 C to 85 C and needs no pnp. A diode-connected nfet_01v8 and a diode-connected pfet_01v8 run near their flat points. Their gate voltages VN and VP drift in opposite directions with temperature and with the process corners, and a res_high_po divider sums them into VC so that the drifts cancel. The bias generator sets each diode's current as beta V0^2, with V0 a resistor-ratio voltage of a weak-inversion beta multiplier, so the resistor sheet does not reach the output. A 4-bit static trim sets the PMOS branch current, and so the slope of VP, and corrects the temperature coefficient after a one-point test at 27 C. A unity-gain OTA buffers VC onto VREF. EN low powers the reference down to under 0.1 uA at tt, with VREF pulled to VSS, and EN high wakes it within 50 us.
+AlgebraicRef is an all-MOS 0.55 V voltage reference IP on SKY130 for a wearable biosensor chip. It runs from 1.6 V to 1.98 V over -20 C to 85 C and needs no pnp. A diode-connected nfet_01v8 and a diode-connected pfet_01v8 run near their flat points. Their gate voltages VN and VP drift in opposite directions with temperature and with the process corners, and a res_high_po divider sums them into VC so that the drifts cancel. The bias generator sets each diode's current as beta V0^2, with V0 a resistor-ratio voltage of a weak-inversion beta multiplier, so the resistor sheet does not reach the output. A 4-bit static trim sets the PMOS branch current, and so the slope of VP, and corrects the temperature coefficient after a one-point test at 27 C, or after a second insertion at 85 C (two-point). A unity-gain OTA buffers VC onto VREF. EN low powers the reference down to under 0.1 uA at tt, with VREF pulled to VSS, and EN high wakes it within 50 us.
 
 ```
             +-------------+ PB  +----------------------------+ VC  +-----------+
@@ -19,42 +19,44 @@ AlgebraicRef is an all-MOS 0.55 V voltage reference IP on SKY130 for a wearable 
 
 ## Results
 
-The figures below come from a whole `signoff run signoff/algebraicref.toml` of commit 6c8cf29, with the core (ztc_core) extracted from its layout and the other blocks as schematics, at the five corners of the specification and two crossings (ss_cold_res_low: ss, 1.6 V, -20 C, res and cap low; ff_hot_low: ff, 1.6 V, 85 C, res and cap high). Rows whose figure is a DC value are the same on the schematic. The verdict of that run is SIGNOFF OPEN: the line regulation row, unmet after three attempts, and the stretch row of the untrimmed spread at every corner are the rows that miss, both listed in `signoff/pending`. All six planted faults were caught. The datasheet (`doc/datasheet.rst`) is written from the same run.
+The figures below come from a whole `signoff run signoff/algebraicref.toml` of commit d8cc192, with the core (ztc_core) extracted from its layout and the other blocks as schematics, at the five corners of the specification and two crossings (ss_cold_res_low: ss, 1.6 V, -20 C, res and cap low; ff_hot_low: ff, 1.6 V, 85 C, res and cap high). Rows whose figure is a DC value are the same on the schematic. The verdict of that run is SIGNOFF OPEN: the two-point row, which misses by one code at three of 21 samples, is the one row that misses, listed in `signoff/pending` with the blocks not yet drawn. All six planted faults were caught. The datasheet (`doc/datasheet.rst`) is written from the same run.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Temperature coefficient after the one-point trim (box, -20 to 85 C) | at most 150 ppm/C | 15.8 ppm/C | ff_hot_low, 1.6 V | extracted core |
-| Untrimmed output, 3-sigma of 30 mismatch samples | 0.528 to 0.572 V | 0.5438 to 0.5628 V | ss_cold | extracted core |
-| Start-up after a 10 us ramp, to 1% | at most 50 us | 40.5 us | ss_cold, 10 samples a corner | extracted core |
-| PSRR at 10 kHz | at least 26 dB | 38.1 dB | ss_cold | extracted core |
-| Supply current | at most 40 uA | 18.4 uA | tt | extracted core |
+| Temperature coefficient after the one-point trim (box, -20 to 85 C) | at most 150 ppm/C | 23.5 ppm/C | ff_hot_low, 1.6 V | extracted core |
+| Untrimmed output, 3-sigma of 30 mismatch samples | 0.528 to 0.572 V | 0.5456 to 0.5634 V | ss_cold | extracted core |
+| Start-up after a 10 us ramp, to 1% | at most 50 us | 38.7 us | ss_cold, 10 samples a corner | extracted core |
+| PSRR at 10 kHz | at least 26 dB | 38.0 dB | ss_cold | extracted core |
+| Supply current | at most 40 uA | 19.1 uA | tt | extracted core |
 | Test pin error 100 us after select, 85 C | at most 1 mV | 0.024 mV | fs_cold | extracted core |
-| Model against transistors | at most 0.2 % | 0.041 % | fs_cold | model and extracted core |
-| Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uVrms | 84.3 uVrms | ff_hot | extracted core |
-| VREF untrimmed | 0.5445 to 0.5555 V | 0.5503 V | tt | extracted core |
-| VREF untrimmed, every corner and crossing | 0.528 to 0.572 V | 0.5367 to 0.5613 V | ff_hot_low, ss_cold_res_low | extracted core |
-| Buffer phase margin | at least 55 deg | 64.4 deg | ss_cold_res_low | extracted core |
+| Model against transistors | at most 0.2 % | 0.039 % | fs_cold | model and extracted core |
+| Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uVrms | 83.5 uVrms | ff_hot | extracted core |
+| VREF untrimmed | 0.5445 to 0.5555 V | 0.5502 V | tt | extracted core |
+| VREF untrimmed, every corner and crossing | 0.528 to 0.572 V | 0.5373 to 0.5622 V | ff_hot_low, ss_cold_res_low | extracted core |
+| Buffer phase margin | at least 55 deg | 64.5 deg | ss_cold_res_low | extracted core |
 | Control logic bench, 128 words | 0 failures | 0 | once | RTL and routed netlist |
 | Reset test in Icarus | 0 unknown outputs | 0 | once | RTL and routed netlist |
 | Flow slack, slow and fast corners, 5% derate | at least 0 ns | 0.468 ns and 0.172 ns | hold | routed logic |
 | Flow routing and DRC violations | 0 | 0 | once | routed logic |
-| Power-down current (project row) | at most 1 uA, 0.1 uA at tt | 73 nA; 0.74 nA at tt | ff_hot | extracted core |
-| Wake-up from EN after 100 us of power-down (project row) | at most 50 us | 33.8 us | ff_hot_low, 10 samples a corner | extracted core |
-| Wake-up after 1 ms and after 1 us of power-down (project rows) | at most 50 us | 34.4 us and 32.7 us | ff_hot_low, ss_cold | extracted core |
-| Start-up with EN rising in the supply ramp (project row) | at most 50 us | 40.6 us | ff_hot_low | extracted core |
-| Start-up at the crossings (project row) | at most 50 us | 41.3 us | ff_hot_low, 10 samples | extracted core |
-| VREF back within 0.1 % after a change of TSEL (project row) | at most 100 us | 47.2 us | ff_hot_low | extracted core |
-| Line regulation, 1.6 to 1.98 V at 27 C (project row) | at most 1 %/V | 1.17 %/V, unmet | ss_cold_res_low | extracted core |
-| Trim code over 10 mismatch samples (project row) | 1 to 14 | 5 to 10 | ff_hot, ss_cold | extracted core |
-| Trim prediction excess (project row) | at most 30 ppm/C | 10.5 ppm/C | ff_hot_low | extracted core |
-| Model at codes 0 and 15 and the other supply (project row) | at most 0.2 % | 0.095 % | sf_cold | model and extracted core |
-| Model slope against transistors (project row) | at most 7.5 ppm/C | 2.53 ppm/C | fs_cold | model and extracted core |
+| Power-down current (project row) | at most 1 uA, 0.1 uA at tt | 73 nA; 0.87 nA at tt | ff_hot | extracted core |
+| Wake-up from EN after 100 us of power-down (project row) | at most 50 us | 34.1 us | ff_hot_low, 10 samples a corner | extracted core |
+| Wake-up after 1 ms and after 1 us of power-down (project rows) | at most 50 us | 34.3 us and 31.9 us | ff_hot_low | extracted core |
+| Start-up with EN rising in the supply ramp (project row) | at most 50 us | 40.1 us | ff_hot_low | extracted core |
+| Start-up at the crossings (project row) | at most 50 us | 41.1 us | ff_hot_low, 10 samples | extracted core |
+| VREF back within 0.1 % after a change of TSEL (project row) | at most 100 us | 47.3 us | ff_hot_low | extracted core |
+| Line regulation, 1.6 to 1.98 V at 27 C (project row, tightened from 1 %/V) | at most 0.63 %/V | 0.52 %/V | ss_cold_res_low | extracted core |
+| Slope shift with supply at the one-point code (project row) | at most 3 ppm/C | 2.75 ppm/C | fs_cold | extracted core |
+| Two-point code against the best, worst supply (project row) | at most 2 ppm/C | 4.98 ppm/C, unmet | ff_hot, 3 samples a corner | extracted core |
+| Trim code over 10 mismatch samples (project row) | 1 to 14 | 4 to 8 | ff_hot, ss_cold | extracted core |
+| Trim prediction excess (project row) | at most 30 ppm/C | 20.2 ppm/C | ff_hot_low | extracted core |
+| Model at codes 0 and 15 and the other supply (project row) | at most 0.2 % | 0.094 % | sf_cold | model and extracted core |
+| Model slope against transistors (project row) | at most 7.5 ppm/C | 1.99 ppm/C | ss_cold_res_low | model and extracted core |
 | Trim weights in place (project row) | at most 1 % | 0.000 % | every corner | extracted core |
-| Model's own trim excess (project row) | at most 30 ppm/C | 9.95 ppm/C | ff_hot_low | model |
-| Model noise against .noise (project row) | at most 20 % | 3.6 % | ss_cold_res_low | model and extracted core |
-| Buffer phase margin over the rated load, at 30 pF and at 300 kOhm (project rows) | at least 55 deg | 64.4, 55.3 and 56.7 deg | ss_cold_res_low | extracted core |
+| Model's own trim excess (project row) | at most 30 ppm/C | 20.4 ppm/C | ff_hot_low | model |
+| Model noise against .noise (project row) | at most 20 % | 3.7 % | ss_cold_res_low | model and extracted core |
+| Buffer phase margin over the rated load, at 30 pF and at 300 kOhm (project rows) | at least 55 deg | 64.5, 55.4 and 57.0 deg | ss_cold_res_low | extracted core |
 | Operating point settled, VREF drift over 10 us (project row) | at most 0.01 mV | 0 mV | every sample | extracted core |
-| Untrimmed 3-sigma, every corner (project stretch row) | 0.528 to 0.572 V | 0.5273 V low, unmet | ff_hot_low | extracted core |
+| Untrimmed 3-sigma, every corner (project stretch row) | 0.528 to 0.572 V | 0.5292 to 0.5709 V | ff_hot_low, ss_cold_res_low | extracted core |
 
 The core alone (`signoff run signoff/core.toml` of commit 6c8cf29) passes DRC, LVS and its row on the extracted layout: VC at the untrimmed code 0.5436 to 0.5546 V over the five corners, in 32,603 um^2.
 
@@ -64,7 +66,7 @@ Drawn by `make layout-png` from the GDS that `make layout` builds.
 
 ## Use
 
-Two commands do all the set-up on a fresh machine of this project's kind (SKY130 under `PDK_ROOT`, the OpenROAD flow under `FLOW_HOME`, ngspice, Yosys, Magic, Netgen, KLayout, OpenROAD and `signoff` installed; Icarus Verilog and the Python packages are installed by CI):
+Two commands do all the set-up on a fresh machine of this project's kind (SKY130 under `PDK_ROOT`, the OpenROAD flow under `FLOW_HOME`, ngspice, Yosys, Magic, Netgen, KLayout, OpenROAD and `signoff` installed; Icarus Verilog is installed by CI, and both commands put the Python packages into a virtual environment in `build/venv`, since a system Python may refuse pip):
 
     make typical      # the whole reference at tt: VREF, supply current, TC after the trim at 1.8 V
     bash .ci/run      # installs what the tests use, runs the flow, draws the core, runs signoff and pytest
