@@ -164,8 +164,13 @@ The procedure misses the best code by two at ff_hot_low, where it predicts
 an untrimmed slope of 24.0 ppm/C against 0.1 ppm/C simulated, and by one at
 five other corners. Before the supply rejection it missed by at most one
 (10.5 ppm/C at most against the best code, now 20.2 at ff_hot_low). The
-error is largest at the two crossings of process and resistor sheet, and its
-cause in the new bias generator was not isolated.
+error is largest at the two crossings of process and resistor sheet, and it
+was there before: the trim bench on commit 94fc018 predicts +18.8 ppm/C too
+high at ff_hot_low and 4.6 ppm/C too low at ss_cold_res_low, against +23.9
+and -18.5 ppm/C now. A likely path is the sheet setting the pair's current
+and so, through N1's weak-inversion VGS, the temperature law of the bias
+current, which the one-point readings at 27 C do not see, but it was not
+isolated. The two-point procedure measures the slope instead.
 
 Untrimmed spread and mismatch budget
 ------------------------------------
@@ -282,8 +287,9 @@ form would not converge without gmin stepping, and a pair of l = 8 um cut the
 share to 0.6 % but tripled the curvature left after trim
 (``doc/failures.rst``). Neither is part of the circuit.
 
-The change adds about 0.9 uA of supply current at tt (the fourth unit, vb's
-branch and a slightly higher leg current), inside the 1 uA allowed. Every .dc temperature sweep of the whole reference converges
+The change adds 0.77 uA of supply current at tt (19.14 against 18.37 uA,
+op bench), for the fourth unit, vb's branch and a slightly higher leg
+current, inside the 1 uA allowed. Every .dc temperature sweep of the whole reference converges
 without falling back to true gmin stepping, as before: each point of a
 signoff sweep is solved afresh, and every such point starts with ngspice's
 dynamic gmin stepping, on the old circuit as on the new.

@@ -134,7 +134,9 @@ Line regulation over 1 %/V (three attempts)
     1.17 %/V (ss_cold_res_low). The rest is the legs' own output conductance
     (about 1.2 % over the supply range at l = 8 um), which only a cascode
     whose gate follows the supply can remove, and the PMOS legs have 0.11 V
-    of margin at sf_cold and code 15.
+    of margin at sf_cold and code 15. The row was met later without cascoded
+    legs, by holding the pb reference's drain off the supply instead (the
+    entries below).
 
 First trim step over 20 ppm/C
     With a base leg of four units and trim legs of whole units, code 1 added
@@ -264,9 +266,9 @@ Cascode over the pair's drain that would not converge
     cascode 6 mV of VDS at ff_hot and 85 C, because vb falls faster with
     temperature than ng, and VREF fell to 0.484 V. With vb from a single copy
     device (below) the same cascode converged at every corner, but between
-    d2 and pm at 1.6 V and sf_cold it has no room for two devices with
-    0.15 V of margin each, and XNC2 went into triode at 85 C. It is not in the
-    circuit.
+    d2 and pm at 1.6 V, sf_cold and -20 C it leaves about 0.41 V, about
+    what two devices need with 0.15 V of margin each, and XNC2 went into
+    triode at 85 C. It is not in the circuit.
 
 NB's cascode without room once its drain was on x
     With NB's cascode XNCB left between NB and x, its margin (x less nb less
