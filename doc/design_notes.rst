@@ -630,10 +630,14 @@ time (user plus system of ``time bash .ci/run``) is held to 60 % of that of
 commit a64a533, both measured one after the other on the same machine.
 The allocation below was written before the power-down benches were built
 and corrected after the design review (run counts from the configuration).
-It summed to 57 CPU-minutes. The supply-shift and two-point rows add 14.6
-CPU-minutes (7 nominal runs of about 13 s and 21 sample runs of about 37 s,
-which also run the one-point procedure on each part), which brings it to
-71.6 CPU-minutes against the 72.3 that 60 % of a64a533 allows. Measured one
+It summed to 57 CPU-minutes. The supply-shift and two-point rows add 12.6
+CPU-minutes (7 nominal runs of about 13 s and 21 sample runs of about
+31 s), which brings it to 69.6 CPU-minutes against the 72.3 that 60 % of
+a64a533 allows. A clean-clone CI of commit 85b8a24, whose sample runs also
+ran the one-point procedure on each part (about 6 s more a run), took
+12 min 3 s and 69.2 + 3.6 = 72.8 CPU-minutes, over both figures, so the
+sample runs no longer do that. The datasheet's per-part one-point figures
+come from that mode's run of commit b1b54cf. Measured one
 after the other on a quiet machine with 8 cores, each a clean clone with an
 empty HOME:
 
@@ -678,10 +682,10 @@ fault trim_weights_swapped                   7      15.1        0.3         0.5
 fault trim_weights_swapped_excess            7      15.4        1.5         2.2
 fault hold_pulldown_missing (wake)           7      .           1.5         1.5
 supply_shift                                 7      .           1.6         .
-two_point (three mismatch samples)           21     .           13.0        .
+two_point (three mismatch samples)           21     .           11.0        .
 flow, layout, core configuration, pytest,    .      .           3.7         .
 installs
-Total                                        .      .           71.6        53.3 (CPU)
+Total                                        .      .           69.6        53.3 (CPU)
 ===========================================  =====  ==========  ==========  ==========
 
 The whole stays inside its allocation, but trim (by 2.4 minutes), tc (1.8),

@@ -206,17 +206,17 @@ def interpolation_error(records):
 
 
 def main(argv):
-    # both for the sample runs, shift for the nominal ones, check outside CI
+    # two_point for the sample runs, shift for the nominal ones, check outside CI
     mode = argv[0] if argv else "two_point"
-    if mode not in ("two_point", "shift", "both", "check"):
-        raise SystemExit(f"unknown mode {mode}: two_point, shift, both or check")
+    if mode not in ("two_point", "shift", "check"):
+        raise SystemExit(f"unknown mode {mode}: two_point, shift or check")
     env = deck.environment()
     run_dir = Path(env["SIGNOFF_DIR"])
     records = Records(run_dir, env)
 
-    if mode in ("shift", "both", "check"):
+    if mode in ("shift", "check"):
         report_shift(*one_point_shift(run_dir, env, records))
-    if mode in ("two_point", "both", "check"):
+    if mode in ("two_point", "check"):
         report_two_point(*pick_two_point(run_dir, env, records), records)
     if mode == "check":
         error, agreement, count = interpolation_error(records)
