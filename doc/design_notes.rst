@@ -341,7 +341,12 @@ TC at the worse of 1.6 and 1.98 V less that at 1.8 V), from the nominal
 runs of bench ``supply_shift``.
 
 The two-point row misses at three of 21 samples, each by one code (up to
-4.98 ppm/C at ff_hot), and stays in ``signoff/pending``. The curvature of a
+4.98 ppm/C at ff_hot), and stays in ``signoff/pending``. At the nominal
+corners (bench ``two_point_check`` of commit b9224dc, outside CI) the
+two-point code is the best one at five of seven, and one step off at sf_cold
+(1.21 ppm/C over) and fs_cold (2.18 ppm/C over). Its box TC at the worst
+supply is 5.4 to 11.3 ppm/C there, against 8.4 to 23.5 ppm/C at the
+one-point code. The curvature of a
 part at each supply varies from part to part by more than the pick can
 stand, and the procedure reads one supply. The attempts to cure that are in
 ``doc/failures.rst``. A 32 uV difference between the two insertions' readings
@@ -637,9 +642,30 @@ a64a533 allows. A clean-clone CI of commit 85b8a24, whose sample runs also
 ran the one-point procedure on each part (about 6 s more a run), took
 12 min 3 s and 69.2 + 3.6 = 72.8 CPU-minutes, over both figures, so the
 sample runs no longer do that. The datasheet's per-part one-point figures
-come from that mode's run of commit b1b54cf. Measured one
-after the other on a quiet machine with 8 cores, each a clean clone with an
-empty HOME:
+come from that mode's run of commit b1b54cf.
+
+Measured one after the other on a quiet machine with 8 cores, each a clean
+clone with an empty HOME, on the day of the supply rejection:
+
+=========  ===========  ===============================  =========
+Commit     Wall time    CPU time (user plus system)      Share
+=========  ===========  ===============================  =========
+a64a533    20 min 52 s  103.7 + 3.5 = 107.2 minutes      100 %
+94fc018    7 min 49 s   42.7 + 2.8 = 45.5 minutes        42 %
+b9224dc    10 min 59 s  63.5 + 3.3 = 66.8 minutes        62 %
+=========  ===========  ===============================  =========
+
+b9224dc keeps inside the allocation's 69.6 minutes, which was written in the
+minutes of an earlier, slower machine, but not inside 60 % of a64a533 on
+this one (64.3 minutes). Summed run spans, which also count waits for a
+core, rose from 41.0 to 60.9 minutes against 94fc018: 10.3 for the two new
+benches, and 9.6 because every simulation of the whole reference runs 15 to
+35 % longer with the new bias generator (model 8.1 to 10.2, tc 5.3 to 7.2,
+trim 5.5 to 6.7, op 5.5 to 6.4, start-up 3.3 to 4.2 minutes). No row,
+corner or sample count was cut to close the gap.
+
+Measured before, on an earlier machine with 8 cores, each a clean clone
+with an empty HOME:
 
 =========  ===========  ===============================  =========
 Commit     Wall time    CPU time (user plus system)      Share
