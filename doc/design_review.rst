@@ -449,18 +449,19 @@ S1 to S5.
      - serious
      - Row ``supply_slope_shift`` of the project's own (box TC at the
        one-point code at the worse of 1.6 and 1.98 V less that at 1.8 V, at
-       most 3 ppm/C). The supply rejection cut the shift but not under
-       3 ppm/C at every corner, and the row stays in ``signoff/pending``
-       with its three attempts (``doc/failures.rst``).
+       most 3 ppm/C). The pb reference on x left 3.45 to 4.61 ppm/C. The
+       pair's cascodes, widened to flatten the line regulation over
+       temperature, bring it to 1.36 to 2.75 ppm/C, the third recorded
+       attempt (``doc/failures.rst``).
      - ``supply_shift`` bench at every corner and crossing
    * - P2
      - Line regulation 0.95 to 1.17 %/V against 1 %/V, three of seven
        conditions over.
      - serious
      - pb reference on a ground-referred node x (three units on x, one
-       diode), the P mirror's self-cascodes lengthened. 0.47 to 0.67 %/V;
-       the row is tightened to the worst figure plus a fifth. The plan's
-       0.3 %/V target is not reached.
+       diode), the P mirror's self-cascodes lengthened, the pair's cascodes
+       widened. 0.45 to 0.52 %/V; the row is tightened to the worst figure
+       plus a fifth (0.63 %/V). The plan's 0.3 %/V target is not reached.
      - ``linereg`` at every corner and crossing, row ``line_regulation``
    * - S1
      - The two-point bench redid the trim bench's coarse deck at three
