@@ -40,6 +40,13 @@ def kelvin(temp_c):
     return temp_c + KELVIN
 
 
+def curvature_ppm(temps_c, values):
+    """Second-order term of a parabola fitted about 32.5 C, in ppm/C^2 of the value at 27 C."""
+    temps_c = np.asarray(temps_c, dtype=float)
+    values = np.asarray(values, dtype=float)
+    return float(np.polyfit(temps_c - CENTRE_C, values, 2)[0]) / float(np.interp(27.0, temps_c, values)) * 1e6
+
+
 def quadratic_through(x, y):
     """Coefficients (c0, c1, c2) of y = c0 + c1 x + c2 x^2 through three points, or a line through two."""
     x = np.asarray(x, dtype=float)
@@ -340,9 +347,7 @@ class Reference:
         return (max(values) - min(values)) / (self.vref(27.0, code, vdd) * (temps_c[-1] - temps_c[0])) * 1e6
 
     def curvature_ppm(self, code, vdd=None):
-        """Second-order term of a parabola fitted about 32.5 C over the grid, in ppm/C^2 of VREF at 27 C."""
-        values = np.array([self.vref(t, code, vdd) for t in GRID_C])
-        return float(np.polyfit(GRID_C - CENTRE_C, values, 2)[0]) / self.vref(27.0, code, vdd) * 1e6
+        return curvature_ppm(GRID_C, [self.vref(t, code, vdd) for t in GRID_C])
 
     def trim_search(self, vdd=None):
         """Code of the smallest box tc over all 16 codes."""
@@ -390,7 +395,7 @@ def error_terms_mv(sensitivities, sigmas):
 # the bias current and the fall of beta. The NMOS overdrive is set by the bias generator's
 # resistor-ratio voltage, not by the threshold or the sheet, so its slope keeps its typical value.
 
-CENTRE_K = kelvin(32.5)
+CENTRE_K = kelvin(CENTRE_C)
 
 # fixed coefficients, fitted by scripts/fit_tester.py to a trim run at tt
 COEFFICIENTS = {

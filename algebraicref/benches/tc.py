@@ -10,7 +10,6 @@ from algebraicref.benches import deck
 
 SWEEP = "dc temp -20 85 2.5"
 PROBES = {"unit_a": "i(vforce)", "vref": "v(vref)"}
-PROBES.update({step.reading: "v(vref)" for step in tester.TWO_POINT_SEQUENCE})
 
 
 def step_params(step):
@@ -19,15 +18,16 @@ def step_params(step):
     return params
 
 
-def readings_deck(run_dir, env, sequence=tester.SEQUENCE, temp_c=tester.TESTER_TEMP_C, stem="readings"):
-    header = deck.header_at(env["SIGNOFF_HEADER"], tester.TESTER_VDD, temp_c, run_dir / f"header_{temp_c:g}.spice")
-    first = sequence[0]
-    lines = [f"tc readings at {temp_c:g} C and {tester.TESTER_VDD:g} V"]
+def readings_deck(run_dir, env):
+    header = deck.header_at(env["SIGNOFF_HEADER"], tester.TESTER_VDD, tester.TESTER_TEMP_C,
+                            run_dir / "header_27.spice")
+    first = tester.SEQUENCE[0]
+    lines = ["tc readings at 27 C and 1.8 V"]
     lines += deck.top_lines(header, env["SIGNOFF_NETLIST"], first.code, tsel=first.tsel,
                             force_ohm=step_params(first)["rforce"])
     lines += [".control", "set num_threads=1", "op"]
     present = step_params(first)
-    for step in sequence:
+    for step in tester.SEQUENCE:
         params = step_params(step)
         changed = {name: value for name, value in params.items() if present[name] != value}
         if changed:
@@ -37,7 +37,7 @@ def readings_deck(run_dir, env, sequence=tester.SEQUENCE, temp_c=tester.TESTER_T
         probe = PROBES.get(step.reading, "v(tpin)")
         lines += [f"let {step.reading}_read = {probe}", f'echo "{step.reading} = $&{step.reading}_read"']
     lines += [".endc", ".end"]
-    path = run_dir / f"{stem}.sp"
+    path = run_dir / "readings.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
 

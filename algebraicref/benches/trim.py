@@ -8,7 +8,7 @@ import numpy as np
 from algebraicref import measure, model, tester
 from algebraicref.benches import deck, tc
 
-GRID_C = np.arange(-20.0, 85.01, 2.5)
+GRID_C = model.GRID_C
 VECTORS = "v(vref) v(xdut.vn) v(xdut.vp)"
 
 # six points of the 2.5 C grid: both ends, the two around 27 C and two near the ends
@@ -26,11 +26,11 @@ def code_lines(code):
     return [f"alterparam {bit}={value}" for bit, value in deck.code_bits(code).items()] + ["reset"]
 
 
-def coarse_deck(run_dir, env, codes=model.CODES):
-    lines = ["trim sweep on the coarse points"]
+def coarse_deck(run_dir, env):
+    lines = ["trim sweep of every code on the coarse points"]
     lines += deck.top_lines(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], 0)
     lines += [".control", "set num_threads=1"]
-    for code in codes:
+    for code in model.CODES:
         lines += code_lines(code)
         for number, sweep in enumerate(COARSE_SWEEPS):
             # wrdata overwrites its file unless appendwrite is set

@@ -96,9 +96,8 @@ def supply_shift_ppm(tcs):
 
 
 def curvature_ppm(record):
-    """Second-order term of a parabola fitted about 32.5 C over the grid, in ppm/C^2 of VREF at 27 C."""
-    temps, vref = trim.on_grid(record[0], record[1])
-    return float(np.polyfit(temps - model.CENTRE_C, vref, 2)[0]) / float(np.interp(27.0, temps, vref)) * 1e6
+    """Curvature of a record on the grid, in ppm/C^2 of VREF at 27 C."""
+    return model.curvature_ppm(*trim.on_grid(record[0], record[1]))
 
 
 class Records:
