@@ -287,6 +287,15 @@ form would not converge without gmin stepping, and a pair of l = 8 um cut the
 share to 0.6 % but tripled the curvature left after trim
 (``doc/failures.rst``). Neither is part of the circuit.
 
+The planted fault ``pmos_well_to_vdd`` (the PMOS diode's well on VDD) was
+caught by the PSRR row, at least 26 dB. With this bias generator the faulty
+part still keeps 26.1 to 27.0 dB at 10 kHz (the fault run within the signoff
+run of commit 422dd66), so the fault is now judged by the line regulation
+row, which it fails at 8.0 %/V at tt and 8.1 %/V at ff_hot_low against
+0.63 %/V (``signoff sim`` of linereg on a patched copy of the circuits of
+d8cc192).
+The fault itself is unchanged.
+
 The change adds 0.77 uA of supply current at tt (19.14 against 18.37 uA,
 op bench), for the fourth unit, vb's branch and a slightly higher leg
 current, inside the 1 uA allowed. Every .dc temperature sweep of the whole reference converges
