@@ -35,16 +35,20 @@ ctrl: build/ctrl/ctrl.spice
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= $(PYTHON)
 
-build/layout/ztc_core.gds: layout/ztc_core.tcl
+# every block drawn by its own magic script, which sources the shared procedures
+LAYOUT_CELLS := $(basename $(notdir $(filter-out layout/procs.tcl,$(wildcard layout/*.tcl))))
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/procs.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ztc_core.tcl > build/layout/magic.log 2>&1 || (cat build/layout/magic.log; false)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl > build/layout/$*.log 2>&1 || (cat build/layout/$*.log; false)
 
-layout: build/layout/ztc_core.gds
+layout: $(LAYOUT_GDS)
 
-doc/ztc_core_layout.png: build/layout/ztc_core.gds scripts/layout_png.py
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/ztc_core.gds $@
+doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
-layout-png: doc/ztc_core_layout.png
+layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png)
 
 # the whole reference at the typical corner: vref, supply current, tc after the trim
 typical: deps ctrl layout
