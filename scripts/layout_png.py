@@ -1,6 +1,6 @@
-"""Picture of the drawn core for the design notes.
+"""Picture of a drawn block for the README, the datasheet and the design notes.
 
-Usage: $PYTHON_EXE scripts/layout_png.py [build/layout/ztc_core.gds] [doc/ztc_core_layout.png]
+Usage: $PYTHON_EXE scripts/layout_png.py [build/layout/CELL.gds] [doc/CELL_layout.png]
 """
 
 import os
@@ -13,7 +13,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-CAPTION = "AlgebraicRef ztc_core layout, drawn by make layout-png (scripts/layout_png.py)"
+CAPTION = "AlgebraicRef {cell} layout, drawn by make layout-png (scripts/layout_png.py)"
 
 
 def add_comment(png, text):
@@ -27,7 +27,7 @@ def add_comment(png, text):
 
 def main():
     gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ztc_core.gds"
-    png = sys.argv[2] if len(sys.argv) > 2 else "doc/ztc_core_layout.png"
+    png = sys.argv[2] if len(sys.argv) > 2 else f"doc/{Path(gds).stem}_layout.png"
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -41,7 +41,7 @@ def main():
 
     # a palette picture keeps the file well under 300 kB
     view.save_image_with_options(png, 900, 880, 0, 0, 0, db.DBox(), False)
-    add_comment(png, CAPTION)
+    add_comment(png, CAPTION.format(cell=Path(gds).stem))
     print(f"{png}: {Path(png).stat().st_size // 1024} kB")
 
 
