@@ -36,12 +36,15 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= $(PYTHON)
 
 # every block drawn by its own magic script, which sources the shared procedures
+# magic exits 0 after a tcl error, so a script that stops early is caught by its missing gds
 LAYOUT_CELLS := $(basename $(notdir $(filter-out layout/procs.tcl,$(wildcard layout/*.tcl))))
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/procs.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl > build/layout/$*.log 2>&1 || (cat build/layout/$*.log; false)
+	@test -s $@ || { cat build/layout/$*.log; echo "layout/$*.tcl stopped before writing $@" >&2; false; }
 
 layout: $(LAYOUT_GDS)
 
