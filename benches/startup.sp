@@ -28,8 +28,8 @@ XDUT vdd 0 vref en trim3 trim2 trim1 trim0 tsel1 tsel0 tpin algebraicref
 .control
 set num_threads=1
 save v(vref) v(en) v(vdd)
-* steps of at most 0.5 us read the settling 0.2 to 0.3 us later than 20 ns steps do
-tran 20n 300u 0 0.5u uic
+* steps of at most 0.1 us resolve a 0.3 us spike of vref
+tran 20n 300u 0 0.1u uic
 wrdata startup.txt v(vref) v(en)
 * curve for the datasheet, 401 points on a 0.25 us grid
 set startup_plot = $curplot

@@ -28,7 +28,8 @@ XDUT vdd 0 vref en trim3 trim2 trim1 trim0 tsel1 tsel0 tpin algebraicref
 .control
 set num_threads=1
 save v(vref) v(en) i(vdd)
-tran 20n 1301u 0 0.5u uic
+* steps of at most 0.1 us resolve a 0.3 us spike of vref
+tran 20n 1301u 0 0.1u uic
 wrdata startup.txt v(vref) v(en)
 * supply current over the last 100 us of the long power-down
 meas tran idd_off avg i(vdd) from=1000u to=1100u

@@ -157,6 +157,54 @@ def test_garbled_record_fails(tmp_path, monkeypatch):
         startup_post.main(["wake"])
 
 
+# peak over the final value
+
+def spiked(tau, height, at=2e-6, width=0.3e-6):
+    """A first-order rise with a spike of height (fraction of 0.55 V) and full width at half height."""
+    sigma = width / 2.3548
+    return lambda t: 0.55 * (1 - np.exp(-t / tau)) + 0.55 * height * np.exp(-0.5 * ((t - at) / sigma) ** 2)
+
+
+def test_spike_of_eight_percent_reads_eight():
+    times, vref, en = en_record([(100e-6, True, rise(5e-6)), (1e-6, False, lambda t: 0 * t),
+                                 (70e-6, True, spiked(0.2e-6, 0.08))])
+    figures = startup_post.judge_record(times, vref, en, ["short"])
+    assert figures["peak_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["short_peak_pct"] == pytest.approx(8.0, abs=0.1)
+
+
+def test_unequal_peaks_keep_their_parts_in_both_orders():
+    for first, second in ((0.03, 0.09), (0.09, 0.03)):
+        times, vref, en = en_record([(100e-6, True, spiked(2e-6, first, at=20e-6)), (50e-6, False, lambda t: 0 * t),
+                                     (70e-6, True, spiked(0.2e-6, second)), (1e-6, False, lambda t: 0 * t),
+                                     (70e-6, True, spiked(0.2e-6, first))])
+        figures = startup_post.judge_record(times, vref, en, ["long", "short"])
+        assert figures["peak_pct"] == pytest.approx(100 * first, abs=0.1)
+        assert figures["long_peak_pct"] == pytest.approx(100 * second, abs=0.1)
+        assert figures["short_peak_pct"] == pytest.approx(100 * first, abs=0.1)
+
+
+def test_peak_is_taken_over_the_value_before_power_down():
+    times, vref, en = en_record([(100e-6, True, rise(5e-6)), (1e-6, False, lambda t: 0 * t),
+                                 (70e-6, True, lambda t: 0.55 * 1.02 * (1 - np.exp(-t / 5e-6)))])
+    figures = startup_post.judge_record(times, vref, en, ["short"])
+    assert figures["short_peak_pct"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_peak_read_with_coarse_steps_fails():
+    times, vref, en = en_record([(100e-6, True, rise(5e-6)), (1e-6, False, lambda t: 0 * t),
+                                 (70e-6, True, spiked(0.2e-6, 0.08))], step=0.25e-6)
+    with pytest.raises(ValueError, match="0.1 us"):
+        startup_post.judge_record(times, vref, en, ["short"])
+
+
+def test_peak_of_an_empty_or_unscaled_part_fails():
+    with pytest.raises(ValueError):
+        startup_post.peak_pct([0.0, 1e-7], [0.5, 0.6], 0.55)
+    with pytest.raises(ValueError):
+        startup_post.peak_pct(np.linspace(0, 1e-6, 11), np.full(11, 0.1), 0.0)
+
+
 def test_header_takes_the_new_supply_and_temperature(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* corner\n.option seed=3\n.temp -20\n.param vdd=1.6\n")

@@ -5,9 +5,12 @@ the first fall of EN and is judged from time zero, whether EN rose with the supp
 the ramp. Each later part runs from a rise of EN to the next fall or the end of the record, is
 judged from that rise, and must come back to the value that the first part settled at.
 
+Each part also gives the peak of VREF over the first part's final value, in percent, which must
+be read where the record's time step resolves a 0.3 us spike.
+
 Usage: python3 -m algebraicref.benches.startup_post [NAME ...], one name for each rise of EN
-after the first fall; the first part prints started, settle_us and final_v, a later part NAME
-prints NAME_started, NAME_us and NAME_final_v.
+after the first fall; the first part prints started, settle_us, final_v and peak_pct, a later
+part NAME prints NAME_started, NAME_us, NAME_final_v and NAME_peak_pct.
 """
 
 import os
@@ -23,6 +26,7 @@ WINDOW = 0.10
 FLAT_V = 0.5e-3
 TAIL_S = 10e-6
 TOLERANCE = 0.01
+PEAK_STEP_S = 0.1e-6
 RECORD = "startup.txt"
 
 
@@ -49,6 +53,25 @@ def judge(times, vref, start=None, final=None):
     if not np.any(np.abs(vref - target) > TOLERANCE * abs(target)):
         return 1, 0.0, level
     return 1, measure.settling_time(times, vref, target, TOLERANCE, start=start) * 1e6, level
+
+
+def peak_pct(times, vref, final):
+    """Highest VREF over final, in percent of final, or 0 for a part that never passes final.
+
+    The steps on either side of the peak must be at most 0.1 us, a third of the shortest spike
+    that the record has to show, or the peak is not resolved and the reading fails.
+    """
+    times = np.asarray(times, dtype=float)
+    vref = np.asarray(vref, dtype=float)
+    if times.size < 3:
+        raise ValueError("part too short to read a peak")
+    if final <= 0.0:
+        raise ValueError("final value is not positive, so a peak has no scale")
+    index = int(np.argmax(vref))
+    around = np.diff(times[max(index - 1, 0):index + 2])
+    if np.any(around > PEAK_STEP_S * (1 + 1e-6)):
+        raise ValueError(f"time step {around.max() * 1e6:.3f} us at the peak is coarser than 0.1 us")
+    return max(0.0, (float(vref[index]) - final) / final * 100.0)
 
 
 def edges(times, en):
@@ -93,10 +116,13 @@ def judge_record(times, vref, en, names):
         started, settle_us, level = judge(times[inside], vref[inside], start=origin, final=final)
         if index == 0:
             final = level
-            figures.update(started=started, settle_us=settle_us, final_v=level)
+            peak = peak_pct(times[inside], vref[inside], final)
+            figures.update(started=started, settle_us=settle_us, final_v=level, peak_pct=peak)
         else:
             name = names[index - 1]
-            figures.update({f"{name}_started": started, f"{name}_us": settle_us, f"{name}_final_v": level})
+            peak = peak_pct(times[inside], vref[inside], final)
+            figures.update({f"{name}_started": started, f"{name}_us": settle_us, f"{name}_final_v": level,
+                            f"{name}_peak_pct": peak})
     return figures
 
 
