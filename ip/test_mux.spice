@@ -32,15 +32,4 @@ XNGATE copy_gate sel_bias pb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as
 XPGATE copy_gate sel_bias_b pb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long l cuts leakage into pb
 XPPARK copy_gate sel_bias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ gate charge only
 
-* wire load
-Ctpin tpin vss 30f
-Ccopy copy vss 3f
-Cgate copy_gate vss 3f
-Cvn vn vss 5f
-Cvp vp vss 5f
-Cpb pb vss 5f
-Ctee_vn tee_vn vss 2f
-Ctee_vp tee_vp vss 2f
-Cteen_vn teen_vn vss 2f
-Cteen_vp teen_vp vss 2f
 .ends test_mux
