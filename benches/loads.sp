@@ -47,7 +47,7 @@ set num_threads=1
 * rated edges at 1 MOhm, and on to the 55 degree crossing in capacitance
 foreach rload 1e6
   alter RLOAD $rload
-  foreach cload 1e-12 5e-12 1e-11 2e-11 3e-11 4e-11 5e-11 7e-11
+  foreach cload 1e-12 5e-12 1e-11 2e-11 3e-11 4e-11 5e-11 7e-11 1e-10 1.5e-10
     alter CLOAD $cload
     ac dec 40 1 100meg
     wrdata loop_r{$rload}_c{$cload}.txt -v(vref)/v(feedback)
@@ -69,7 +69,7 @@ end
 * down to the 55 degree crossing in resistance at 20 pF
 foreach cload 2e-11
   alter CLOAD $cload
-  foreach rload 3e5 2e5 1.5e5 1.2e5 1e5
+  foreach rload 3e5 2e5 1.5e5 1.2e5 1e5 7e4 5e4
     alter RLOAD $rload
     ac dec 40 1 100meg
     wrdata loop_r{$rload}_c{$cload}.txt -v(vref)/v(feedback)

@@ -137,7 +137,7 @@ def test_swept_loads_hold_the_rated_corners_and_the_stated_points():
     loads = loads_post.expected_loads()
     assert {(1e6, 1e-12), (1e6, 20e-12), (1e12, 1e-12), (1e12, 20e-12)} <= loads
     assert (1e6, 30e-12) in loads and (3e5, 20e-12) in loads
-    assert len(loads) == 21
+    assert len(loads) == 25
 
 
 def test_figures_have_the_known_limits():
@@ -199,7 +199,7 @@ def test_load_outside_the_sweep_fails():
 
 def test_crossing_beyond_the_sweep_fails():
     with pytest.raises(ValueError, match="widen the sweep"):
-        loads_post.load_figures(margin_set(cap_at_55=90e-12))
+        loads_post.load_figures(margin_set(cap_at_55=200e-12))
 
 
 # records written by the deck
@@ -211,7 +211,8 @@ def write_loop(path, loop):
 
 # second pole at 2 GBW for 20 pF and 1 MOhm, moving as 1/C and falling with the resistance;
 # under 150 kOhm the loop has no gain
-POLE_AT_20PF = {1e12: 2.0, 1e7: 2.0, 1e6: 2.0, 3e5: 1.6, 2e5: 1.2, 1.5e5: 0.9, 1.2e5: None, 1e5: None}
+POLE_AT_20PF = {1e12: 2.0, 1e7: 2.0, 1e6: 2.0, 3e5: 1.6, 2e5: 1.2, 1.5e5: 0.9, 1.2e5: None, 1e5: None,
+                7e4: None, 5e4: None}
 
 
 def write_records(folder):
@@ -248,7 +249,7 @@ def test_main_reads_the_records_and_prints_the_figures(tmp_path, monkeypatch, ca
 
 def test_no_loop_gain_ends_the_resistance_range():
     margins = margin_set()
-    for rload in (2e5, 1.5e5, 1.2e5, 1e5):
+    for rload in (2e5, 1.5e5, 1.2e5, 1e5, 7e4, 5e4):
         margins[rload, 20e-12] = math.nan
     # 300 kOhm keeps 55.6 deg, and the next resistance has no loop
     assert loads_post.load_figures(margins)["rload_min_kohm"] == pytest.approx(300.0)

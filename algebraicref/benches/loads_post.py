@@ -20,8 +20,8 @@ STATED_RLOAD_OHM = 300e3
 # swept loads, the rated edges and each worst edge carried past its 55 degree crossing
 EDGE_OHM = (RATED_RLOAD_OHM, 1e7, OPEN_OHM)
 EDGE_F = (1e-12, 5e-12, 10e-12, RATED_CLOAD_F)
-CAPACITANCE_CROSSING_F = (STATED_CLOAD_F, 40e-12, 50e-12, 70e-12)
-RESISTANCE_CROSSING_OHM = (1e5, 1.2e5, 1.5e5, 2e5, STATED_RLOAD_OHM)
+CAPACITANCE_CROSSING_F = (STATED_CLOAD_F, 40e-12, 50e-12, 70e-12, 100e-12, 150e-12)
+RESISTANCE_CROSSING_OHM = (5e4, 7e4, 1e5, 1.2e5, 1.5e5, 2e5, STATED_RLOAD_OHM)
 RECORD = re.compile(r"^loop_r([^_]+)_c([^_]+)\.txt$")
 
 
