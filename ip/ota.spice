@@ -66,12 +66,4 @@ XCC2 zero out sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCC3 zero out sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCC4 zero out sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
-* estimated wire load
-CWcommon common vss 10f
-CWmirror mirror vss 5f
-CWstage1 stage1 vss 10f
-CWzero zero vss 10f
-CWout out vss 20f
-CWpb pb vss 20f
-
 .ends ota
