@@ -2,8 +2,8 @@
 
 * tail, four pb units
 * The tail carries less than a quarter of the output source's current, the share of cc in cc plus the
-* 20 pf load, so the output can follow the first stage's slew and stage1 never runs to its rail. With
-* nine units vref overshot by 15% after a short power-down.
+* 20 pf load, so the output can follow the first stage's slew. Nine units left 0.4 degrees of margin
+* at 30 pf.
 XMT1 common pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ unit pb mirror device
 XMT2 common pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMT3 common pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -56,7 +56,7 @@ XMS18 out pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58
 
 * power-down
 XDO out pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ holds vref at vss, the load never floats
-XDS vdd pd stage1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ lifts stage1 a threshold under pd, so vref comes up from below at wake-up
+XDS stage1 pd inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ parks stage1 on vc, so it wakes near its level with vc below its own
 
 * miller compensation
 * the mim bottom plates face the output, where their parasitic is harmless

@@ -139,7 +139,8 @@ set gap_x [expr {$unit_ring_right + $rule(tap_nwell) + $clearance + $riser_width
 dict set riser_x common $gap_x
 dict set riser_x mirror [expr {$gap_x + $riser_pitch}]
 dict set riser_x stage1 [expr {$gap_x + 2 * $riser_pitch}]
-set pair_well_left [expr {max([dict get $riser_x stage1] + $riser_width / 2.0 + $clearance, \
+dict set riser_x inp [expr {$gap_x + 3 * $riser_pitch}]
+set pair_well_left [expr {max([dict get $riser_x inp] + $riser_width / 2.0 + $clearance, \
     $unit_ring_right + 2 * $rule(tap_nwell) + $rule(nwell_space))}]
 set pair_ring_left [expr {$pair_well_left + $rule(tap_nwell)}]
 set pair_pitch [expr {[width_of $pmos_pair] + $device_gap}]
@@ -167,7 +168,7 @@ set nmos_centres [row_centres $ring_left $nmos_pitch [llength $nmos_order]]
 set nmos_top [expr {$lower_bottom - $rule(tap_nwell) - 2 * $clearance}]
 set nmos_diff [expr {$nmos_top - [row_top [list $nmos_unit $nmos_switch] 0]}]
 set nmos_bottom [expr {$nmos_diff - 0.4 - $clearance - $rule(tap)}]
-set c_bottom [bundle c [expr {$nmos_bottom - $clearance}] {vdd out vss mirror stage1 pd}]
+set c_bottom [bundle c [expr {$nmos_bottom - $clearance}] {vdd out vss mirror stage1 inp pd}]
 
 # rz lies under the bundle, its stage1 end by the risers from the pair
 set rz_top [expr {$c_bottom - $clearance}]
@@ -224,7 +225,7 @@ foreach centre $nmos_centres group $nmos_order {
 }
 set x [expr {[row_right $ring_left $nmos_pitch [llength $nmos_order]] - $rule(tap)}]
 set x [expr {$x + [width_of $nmos_switch] / 2.0}]
-device $nmos_switch xds $x $nmos_diff c:stage1 c:vdd c:pd
+device $nmos_switch xds $x $nmos_diff c:inp c:stage1 c:pd
 set x [expr {$x + [width_of $nmos_switch] + $device_gap}]
 device $nmos_switch xdo $x $nmos_diff c:vss c:out c:pd
 set nmos_right [expr {$x + [width_of $nmos_switch] / 2.0 + $clearance + $rule(tap)}]
@@ -274,6 +275,7 @@ riser [dict get $riser_x vdd] a:vdd c:vdd
 riser [dict get $riser_x common] a:common b:common
 riser [dict get $riser_x mirror] b:lower_mirror c:mirror
 riser [dict get $riser_x stage1] b:lower_stage1 c:stage1
+riser [dict get $riser_x inp] b:lower_inp c:inp
 set x [dict get $riser_x out]
 rect m3 [expr {$x - $riser_width / 2.0}] [expr {$plates_top - 0.5}] [expr {$x + $riser_width / 2.0}] [track_y c:out]
 
