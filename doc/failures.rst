@@ -342,3 +342,52 @@ Two-point code one step off the best (attempts)
     and the chord less 47 times the curvature is itself 1 to 2 ppm/C off the
     fitted slope. Without a third temperature the row cannot be met by the
     procedure alone.
+
+VREF overshoot after a short power-down (attempts)
+    After EN was low for 1 us, VREF peaked 12.6 to 19.7 % over its value
+    (wake bench at every corner and crossing, schematic bias and buffer, core
+    and mux extracted, commit 2bb5898). Two overshoots added. The buffer
+    slewed VREF up from VSS while stage1 sat near VSS, and passed VC by
+    about 80 mV for 0.3 us (0.634 V at tt). The kick drove ng to 1.75 V, pb
+    fell to 1.15 V against 1.29 V, VN and VP ran near 1.6 V, and VC rose to
+    0.616 V for some 10 us. First attempt, the kick weakened (XPS 0.42 um
+    wide, 1, 2 and 4 um long): 11.0, 9.3 and 6.8 % at tt, with the
+    start-up in the ramp 1 to 6 us slower. Second attempt, the kick ended by
+    a copy of the multiplier's mirror into hold (XPH, gate pm, 1 to 5 um
+    wide and 4 um long): at 5 um the peak fell under 0.4 % but the wake-up
+    after 1 us took 51.8 us at ss_cold, and at 2 um the peak was still
+    9.0 % at ff_hot while the start-up took 46.1 to 48.0 us over 10 samples
+    at ss_cold. The kick's overshoot of VN and VP is what charges VC's
+    filter (5.5 to 8 us per e-fold) within the 50 us, so ending it early
+    trades the peak for start-up time. Third attempt, at the buffer: the
+    tail cut to four units and stage1 lifted to a threshold under pd. The
+    lift leaked (next entry). Stage1 parked on VC in power-down instead
+    (XDS between stage1 and inp) holds stage1 near its level, and VC shares
+    its charge with the Miller capacitor, so VC waits about 0.3 V low and
+    the kick's overshoot only brings it up sooner, as after a long
+    power-down. The peak after 1 us is then 0 to 3.2 % at every corner
+    and crossing and the wake-up after 1 us 10 to 22 us (wake bench,
+    nominal, schematic bias and buffer, core and mux extracted). The kick is
+    left as it was.
+
+Stage1 lifted in power-down leaked through the input pair
+    The first cut of the buffer's power-down lift was an nfet from VDD to
+    stage1 driven by pd. It held stage1 near 0.87 V, which drove MP1
+    backwards into the common node, through MP2 (its gate on VREF at VSS)
+    and the mirror diode to VSS. The power-down current rose to 18.6 uA at
+    tt and 37.5 uA at ff_hot (rows ``powerdown_current`` and
+    ``powerdown_current_typical`` in the run of commit 2d82a3c). Parking
+    stage1 on the buffer's own input leaves MP1 with no gate drive, so no
+    path remains.
+
+A layout script that stopped early left a stale GDS
+    Magic exits with 0 after a Tcl error in its script, so ``make`` took a
+    script that stopped half way for a success and kept the GDS of the
+    previous build. The rule now removes the GDS first and fails when none
+    was written.
+
+The buffer's load sweep ended before its 55 degree crossing
+    With the buffer's tail cut to four units the margin at ss_cold stayed
+    over 55 degrees up to the sweep's last load, 70 pF at 1 MOhm, so the
+    loads bench gave no figure there (run of commit 2d82a3c). The sweep now
+    runs to 150 pF and down to 50 kOhm.
