@@ -382,10 +382,28 @@ more and the test pin error at 0.013 mV or less. The line regulation ran from
 Buffer
 ------
 
-The buffer's phase margin is 64 to 81 degrees over the corners and crossings
-with a unity gain frequency of 0.45 to 0.69 MHz and 34 to 39 dB of loop gain
-at 10 kHz. Its second stage has 18 pb units and four nfet units, which keeps
-the mirror's current density in the second stage.
+The buffer's tail has four pb units and its output source 18, with eight
+second-stage nfet units at the mirror's current density. The tail's share of
+the output current stays under that of Cc in Cc plus the 20 pF load, so the
+output can follow the first stage when it slews. Nine tail units left the
+loop 55.4 degrees at 30 pF. Four give 67 to 75 degrees there, and 75 to 82
+degrees at 20 pF, with a unity gain frequency of 0.22 to 0.37 MHz (stability
+and loads benches at tt, ss_cold and ff_hot on the drawn buffer, extracted,
+before the models configuration carried the drawn bias generator).
+
+The sensitive nodes are stage1 and the zero between Rz and the Miller
+plates. Extra capacitance on stage1 costs 4.4 degrees of margin at 30 pF per
+picofarad at ff_hot, and on zero 0.6 degrees (loads bench at ff_hot with a
+capacitor added to the schematic buffer). The wiring on stage1 is held under
+1 pF, which keeps 62 degrees, and on zero under 3 pF. The drawn buffer
+carries 82 fF on stage1 and 302 fF on zero, 286 fF of it to the output.
+
+In power-down XDS parks stage1 on the buffer's input. Stage1 then waits
+near its working level, MP1 has no gate drive, so no current flows through
+the pair, and VC shares its charge with the Miller plates, whose bottom
+plates XDO holds at VSS. After 1 us of power-down VC starts some 0.3 V low,
+so the kick's overshoot brings it up as after a long power-down instead of
+lifting it over its value.
 
 Power-down
 ----------
@@ -404,6 +422,7 @@ XDNG        bias_gen  pd     pulls ng to VSS, the multiplier stops       nfet_01
 XDH         bias_gen  pd     pulls hold to VSS, which re-arms the kick   nfet_01v8 1 / 0.5
 XPK         bias_gen  pd     opens the kick path in series with XPS      pfet_01v8 2 / 0.5
 XDO         ota       pd     pulls VREF to VSS                           nfet_01v8 1 / 0.5
+XDS         ota       pd     parks stage1 on VC                          nfet_01v8 1 / 0.5
 ==========  ========  =====  ==========================================  ====================
 
 Every pull switch is a standard-vth device that sits at VGS of zero while EN
@@ -453,13 +472,16 @@ a64a533, run on this circuit with EN tied high, gives VREF at ff_hot
 0.5366820 V against 0.5366867 V at ff_hot_low (schematic blocks, extracted
 core, nominal).
 
-The wake-up after 1 us is slower than after a long power-down. The kick
-drives ng close to VDD before hold rises, the bias overshoots, and VREF
-rises some 80 mV above its value. VC comes back through the divider's
-1.16 MOhm on the 4.8 pF of filter, 5.5 us per e-fold at tt and about 8 us
-at ss_cold with res and cap high, while the bias itself settles. After a
-long power-down VC starts from zero and the overshoot only charges it
-sooner.
+After a short power-down the kick drives ng close to VDD before hold rises,
+pb falls some 0.15 V under its level and VN and VP overshoot for several
+microseconds. VC comes back through the divider's 1.16 MOhm on the 4.8 pF of
+filter, 5.5 us per e-fold at tt and about 8 us at ss_cold with res and cap
+high. After a long power-down VC starts from zero and the overshoot only
+charges it sooner, which is what brings the start-up inside 50 us. After
+1 us it used to start near its value, and VREF peaked 12.6 to 19.7 % over
+it. With stage1 parked on VC in power-down, VC shares its charge with the
+Miller plates and starts some 0.3 V low, so the same overshoot brings it up
+sooner there too (``doc/failures.rst`` keeps the attempts on the kick).
 
 The rows are judged on two benches:
 
@@ -467,22 +489,27 @@ The rows are judged on two benches:
   crossing. The supply ramps in 10 us with EN high and the start-up is
   judged over 100 us, EN is low from 100 us to 200 us, and the wake-up is
   judged over the 100 us after EN rises (rows ``startup``,
-  ``startup_final_value``, ``startup_crossings`` and ``wakeup``).
+  ``startup_final_value``, ``startup_crossings``, ``wakeup``,
+  ``peak_after_ramp`` and ``peak_after_100us``).
 * ``wake`` runs at every corner and crossing without samples. EN rises 5 us
   into the supply ramp, and the settling counts from the start of the ramp
   (row ``wakeup_in_ramp``). EN is then low from 100 us to 1100 us, the
   supply current is averaged over the last 100 us of that power-down (rows
   ``powerdown_current`` and ``powerdown_current_typical``), and the wake-up
   is judged over the next 100 us (row ``wakeup_after_1ms``). EN is low
-  again for 1 us at 1200 us and the wake-up is judged to 1301 us (row
-  ``wakeup_after_1us``).
+  again for 1 us at 1200 us and the wake-up is judged to 1301 us (rows
+  ``wakeup_after_1us``, ``peak_in_ramp``, ``peak_after_1ms`` and
+  ``peak_after_1us``).
 
 ``algebraicref/benches/startup_post.py`` cuts the record at the edges of EN.
 The first part is judged as the start-up always was: its final value is the
 mean of its last 10 us, which must be flat within 0.5 mV and inside 10 % of
 0.55 V, and the settling time is the last time VREF lies outside 1 % of it.
 Every later part must come back within 1 % of that same value, with a flat
-last 10 us. A part that does not is printed as its whole length. The fault
+last 10 us. A part that does not is printed as its whole length. Each part
+also prints its highest VREF over that value, in percent, which the peak
+rows hold to 5 %. Both benches step at most 0.1 us, a third of the buffer's
+0.3 us spike, and the reading fails where a step beside the peak is longer. The fault
 ``hold_pulldown_missing`` leaves the supply start-up untouched and is
 caught by ``wakeup_after_1us`` on the short bench.
 
@@ -652,6 +679,17 @@ ran the one-point procedure on each part (about 6 s more a run), took
 12 min 3 s and 69.2 + 3.6 = 72.8 CPU-minutes, over both figures, so the
 sample runs no longer do that. The datasheet's per-part one-point figures
 come from that mode's run of commit b1b54cf.
+
+Drawing the bias generator, the buffer and the test mux adds to the
+allocation before the blocks are built, from single runs of each bench at
+tt on this machine: the start-up and wake-up benches step at most 0.1 us to
+resolve the peak, 3 s more on each of the 70 start-up runs and 24 s more on
+each of the 7 wake runs (6.3 minutes); the load sweep grows from 19 to 25
+loads (0.6); each block's own configuration runs DRC, LVS, extraction and
+its row at five corners (test mux 0.1, buffer 0.2, bias generator about 0.5
+CPU-minutes); the models configuration extracts three more blocks once
+(0.3). That brings the allocation to 77.8 CPU-minutes, which two cores run
+in about 40 minutes.
 
 Measured one after the other on a quiet machine with 8 cores, each a clean
 clone with an empty HOME, on the day of the supply rejection:
