@@ -681,7 +681,7 @@ sample runs no longer do that. The datasheet's per-part one-point figures
 come from that mode's run of commit b1b54cf.
 
 Drawing the bias generator, the buffer and the test mux adds to the
-allocation before the blocks are built, from single runs of each bench at
+allocation, estimated from single runs of each bench and configuration at
 tt on this machine: the start-up and wake-up benches step at most 0.1 us to
 resolve the peak, 3 s more on each of the 70 start-up runs and 24 s more on
 each of the 7 wake runs (6.3 minutes); the load sweep grows from 19 to 25
