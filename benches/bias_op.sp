@@ -85,8 +85,8 @@ EHOLD hold_copy 0 xbias.hold 0 1
 EKICK kick_copy 0 xbias.kick 0 1
 XREPNB x_copy ng_copy 0 0 sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1e12
 XREPPS ng_copy hold_copy kick_copy vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1e12
-XREPNC2 pm_copy ng_copy d2_copy 0 sky130_fd_pr__nfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 mult=1e12
-XREPPC2 ng_copy pm_copy p2_copy vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 mult=1e12
+XREPNC2 pm_copy ng_copy d2_copy 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1e12
+XREPPC2 ng_copy pm_copy p2_copy vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1e12
 XREPMNG pb_copy vb_copy x_copy 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1e12
 XREPPV vb_copy pm_copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1e12
 

@@ -1,29 +1,83 @@
 .subckt bias_gen vdd vss pb pd pd_b
 
-* multiplier mirror, self-cascoded
-XP1 p1 pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58   $ large, the mirror ratio sets v0 and most of the bias mismatch
-XPC1 pm pm p1 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ wide for p1's vsd, long for the gain that keeps p2 off the supply
-XP2 p2 pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XPC2 ng pm p2 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* multiplier mirror, self-cascoded, in equal fingers
+XP1_1 p1 pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=20 ad=3.625 as=3.625 pd=25.58 ps=25.58   $ large, the mirror ratio sets v0 and most of the bias mismatch
+XP1_2 p1 pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=20 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XP2_1 p2 pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=20 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XP2_2 p2 pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=20 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XPC1_1 pm pm p1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ wide for p1's vsd, long for the gain that keeps p2 off the supply
+XPC1_2 pm pm p1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPC1_3 pm pm p1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPC1_4 pm pm p1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPC1_5 pm pm p1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPC1_6 pm pm p1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPC1_7 pm pm p1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPC1_8 pm pm p1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPC2_1 ng pm p2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPC2_2 ng pm p2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPC2_3 ng pm p2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPC2_4 ng pm p2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPC2_5 ng pm p2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPC2_6 ng pm p2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPC2_7 ng pm p2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPC2_8 ng pm p2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* weak inversion pair, ratio 8
-XNC1 ng ng d1 vss sky130_fd_pr__nfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58   $ wide lvt, low vgs leaves the pair its vds and flattens line regulation over temperature
-XN1 d1 ng tap vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ source on the tap lifts ng by v0
-XNC2 pm ng d2 vss sky130_fd_pr__nfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
-XN2A d2 ng src vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XN2B d2 ng src vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XN2C d2 ng src vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XN2D d2 ng src vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XN2E d2 ng src vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XN2F d2 ng src vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XN2G d2 ng src vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XN2H d2 ng src vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* weak inversion pair, ratio 8, and its cascodes, in fingers of 16 um
+XNC1_1 ng ng d1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ wide lvt, low vgs leaves the pair its vds and flattens line regulation over temperature
+XNC1_2 ng ng d1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNC1_3 ng ng d1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNC1_4 ng ng d1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNC1_5 ng ng d1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNC1_6 ng ng d1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNC1_7 ng ng d1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNC1_8 ng ng d1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNC1_9 ng ng d1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNC1_10 ng ng d1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNC2_1 pm ng d2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNC2_2 pm ng d2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNC2_3 pm ng d2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNC2_4 pm ng d2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNC2_5 pm ng d2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNC2_6 pm ng d2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNC2_7 pm ng d2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNC2_8 pm ng d2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNC2_9 pm ng d2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNC2_10 pm ng d2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN1_1 d1 ng tap vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ source on the tap lifts ng by v0
+XN1_2 d1 ng tap vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2A_1 d2 ng src vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2A_2 d2 ng src vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2B_1 d2 ng src vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2B_2 d2 ng src vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2C_1 d2 ng src vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2C_2 d2 ng src vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2D_1 d2 ng src vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2D_2 d2 ng src vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2E_1 d2 ng src vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2E_2 d2 ng src vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2F_1 d2 ng src vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2F_2 d2 ng src vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2G_1 d2 ng src vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2G_2 d2 ng src vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2H_1 d2 ng src vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2H_2 d2 ng src vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* resistor string
+* resistor string in 50 um segments
 * both branch currents meet in the bottom part, so the tap sits at
-* v0 = 2 (r_bottom / r_top) n ut ln 8, a ratio of the string and free of the sheet
-XRT src tap vss sky130_fd_pr__res_high_po w=0.35 l=150   $ about 0.44 ua a branch at tt
-XRB tap vss vss sky130_fd_pr__res_high_po w=0.35 l=350   $ v0 near 0.31 v at 27 c
+* v0 = 2 (r_bottom / r_top) n ut ln 8, a ratio of the string and free of the sheet.
+* Equal segments, heads included, make the ratio exactly 7 / 3.
+XRT1 src rt1 vss sky130_fd_pr__res_high_po w=0.35 l=50   $ about 0.44 ua a branch at tt
+XRT2 rt1 rt2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRT3 rt2 tap vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB1 tap rb1 vss sky130_fd_pr__res_high_po w=0.35 l=50   $ v0 near 0.31 v at 27 c
+XRB2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB4 rb3 rb4 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB5 rb4 rb5 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB6 rb5 rb6 vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRB7 rb6 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRD1 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=50   $ dummy segments at the ends of the array
+XRD2 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * square-law converter
 * nb's overdrive is vgs1 - vth + v0, so i = beta v0^2 with the thresholds of n1 and nb cancelling
@@ -64,16 +118,4 @@ XDPB pb pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 XDNG ng pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDH hold pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ re-arms the kick: the hold diodes stop conducting two thresholds up
 
-* wire load
-Cpb pb vss 30f
-Cpm pm vss 10f
-Cng ng vss 10f
-Csrc src vss 3f
-Ctap tap vss 5f
-Cx x vss 5f
-Cvb vb vss 3f
-Cmv mv vss 2f
-Chold hold vss 3f
-Cmid mid vss 2f
-Ckick kick vss 2f
 .ends bias_gen

@@ -29,10 +29,10 @@ REPLICAS = [
     ("op.sp", "xreppu", "xdut.xbias.xpu"),
     ("bias_op.sp", "xrepnb", "xbias.xnb1"),
     ("bias_op.sp", "xrepps", "xbias.xps"),
-    ("bias_op.sp", "xrepnc2", "xbias.xnc2"),
+    ("bias_op.sp", "xrepnc2", "xbias.xnc2_1"),
     ("bias_op.sp", "xrepmng", "xbias.xmng"),
     ("bias_op.sp", "xreppv", "xbias.xpv"),
-    ("bias_op.sp", "xreppc2", "xbias.xpc2"),
+    ("bias_op.sp", "xreppc2", "xbias.xpc2_1"),
     ("ota_op.sp", "xrepmt", "xota.xmt1"),
 ]
 SIZES = ("w", "l", "ad", "as", "pd", "ps")
