@@ -526,6 +526,38 @@ taking 16 s in all. The extracted core lowers the worst PSRR from 39.7 dB to
 
 .. image:: ztc_core_layout.png
 
+``layout/bias_gen.tcl`` draws the bias generator in the same manner, with
+tracks on metal2 over the rows and risers on metal3. N1 and the eight N2
+units, two fingers of w = 16 um each, form a 3 x 3 array with N1 at its
+centre, a dummy column at each end of every row and a row of short dummies
+above and below. XNC1 and XNC2 stand side by side beside the array in two
+rows, crossed between them. The P mirror (two fingers of w = 12.5 um a
+device) and its self-cascodes (eight fingers of w = 10 um) are interdigitated
+ABBA in two rows of one n-well, over the row of the pb units, which keep the
+orientation of the core's legs. The resistor string is twelve 50 um segments,
+three of XRT and seven of XRB interleaved, with a dummy tied to VSS at each
+end. Every segment has its own two heads, so XRB/XRT is exactly 7/3 against
+2.3245 for the two long resistors before, which raises V0 by 0.3 % and the pb
+current by 0.6 % at tt.
+
+The block is 10,738 um^2 and carries 1.22 pF of wiring capacitance, of which
+pb has 58 fF, ng 240 fF, pm 186 fF, x 34 fF and hold 32 fF
+(``signoff run signoff/bias_gen.toml`` of f3eb9dd, extracted layout). Its row,
+the current of one pb unit over beta V0^2, reads 0.263 (ss_cold) to 0.332
+(ff_hot) both on the schematic and extracted, because the extraction adds
+capacitance only.
+
+The wiring on hold lengthens the kick after a short power-down. With the
+drawn block in the whole circuit, VREF peaks 4.2 % over its final value after
+1 us of power-down at tt, against 0.4 % with the schematic, and that wake-up
+takes 23.0 us against 8.9 us (``signoff sim`` of the wake bench at tt on a copy
+of ``signoff/algebraicref.toml`` with bias_gen's layout key, f3eb9dd).
+With 45 fF added to hold in the schematic alone, the same bench gives a peak of
+3.7 % and 21.9 us, so the kick's end (XPH) must be sized against the extracted
+hold.
+
+.. image:: bias_gen_layout.png
+
 Model
 -----
 
