@@ -29,16 +29,17 @@ XDUT vdd 0 vref en trim3 trim2 trim1 trim0 tsel1 tsel0 tpin algebraicref
 set num_threads=1
 * NB, MN and MP are read by device name, because the split needs each one's current with its own
 * mismatch and no port or replica carries that. The deck is run on the schematic only (make budget).
-save v(vref) v(xdut.vn) v(xdut.vp) v(xdut.vc) @m.xdut.xbias.xnb.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmp.msky130_fd_pr__pfet_01v8[id]
+save v(vref) v(xdut.vn) v(xdut.vp) v(xdut.vc) @m.xdut.xbias.xnb1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xnb2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmp.msky130_fd_pr__pfet_01v8[id]
 tran 50n 150u
 meas tran vref avg v(vref) from=140u to=150u
 meas tran vn avg v(xdut.vn) from=140u to=150u
 meas tran vp avg v(xdut.vp) from=140u to=150u
 meas tran vc avg v(xdut.vc) from=140u to=150u
-meas tran ib avg @m.xdut.xbias.xnb.msky130_fd_pr__nfet_01v8[id] from=140u to=150u
+meas tran ib1 avg @m.xdut.xbias.xnb1.msky130_fd_pr__nfet_01v8[id] from=140u to=150u
+meas tran ib2 avg @m.xdut.xbias.xnb2.msky130_fd_pr__nfet_01v8[id] from=140u to=150u
 meas tran in avg @m.xdut.xcore.xmn.msky130_fd_pr__nfet_01v8[id] from=140u to=150u
 meas tran ip avg @m.xdut.xcore.xmp.msky130_fd_pr__pfet_01v8[id] from=140u to=150u
-let ib_ua = abs(ib)*1e6
+let ib_ua = abs(ib1 + ib2)*1e6
 let in_ua = abs(in)*1e6
 let ip_ua = abs(ip)*1e6
 echo "vref_v = $&vref"

@@ -23,8 +23,6 @@ set mv1_w 0.42
 set mv1_l 16
 set mv2_w 16
 set mv2_l 1
-set ph_w 5
-set ph_l 4
 set nh_w 0.42
 set nh_l 4
 set ps_w 1
@@ -259,7 +257,6 @@ set mirror_finger [geometry_of $pfet_lvt $p_w $p_l]
 set cascode_finger [geometry_of $pfet_lvt $pc_w $pc_l]
 set unit [geometry_of $pfet_lvt $unit_w $unit_l]
 set pv [geometry_of $pfet_lvt $pv_w $pv_l]
-set ph [geometry_of $pfet_lvt $ph_w $ph_l]
 set ps [geometry_of $pfet $ps_w $ps_l]
 set pk [geometry_of $pfet $pk_w $pk_l]
 set dpb [geometry_of $pfet $dpb_w $dpb_l]
@@ -524,11 +521,11 @@ set nwell_bottom [expr {$nmos_ring_top + 1.0}]
 set pmos_ring_bottom [expr {$nwell_bottom + $rule(tap_nwell)}]
 set pmos_ring_left $nmos_ring_left
 set y [expr {$pmos_ring_bottom + $rule(tap) + $clearance + $track_width / 2.0}]
-# the small devices reach a bundle under the row, so any width of xph fits
-set y [track_run low {ng kick hold} $y]
+# the kick's devices reach a bundle under the row
+set y [track_run low {ng kick} $y]
 set units_y [expr {$y + $track_width / 2.0 + $clearance}]
 track_run units {vdd pb hold vb x} [expr {$units_y + $over_first}]
-set unit_row [list $unit $pv $ph $ps $pk $dpb]
+set unit_row [list $unit $pv $ps $pk $dpb]
 set gate_top [track_run units_gate {pb pm hold pd pd_b} [expr {[pad_top $unit_row $units_y] + $gate_first}]]
 
 # xpv, the pb units over mng, then the kick's devices beside xpc and the hold riser
@@ -544,7 +541,6 @@ foreach {geometry name source drain gate} [list \
     $unit XPU vdd pb pb \
     $unit XPB3 vdd x pb \
     $unit XPC vdd hold pb \
-    $ph XPH vdd hold:low pm \
     $ps XPS kick:low ng:low hold \
     $pk XPK vdd kick:low pd \
     $dpb XDPB vdd pb pd_b] {
@@ -623,7 +619,7 @@ foreach {net keys} {
     x {x:units x:strip x:r2}
     vb {vb:units vb:strip vb:g2}
     mv {mv:strip mv:r2}
-    hold {hold:units_gate hold:units hold:low hold:strip}
+    hold {hold:units_gate hold:units hold:strip}
     pd {pd:units_gate pd:strip_gate}
 } {
     lappend riser_list $net [expr {$cascode_left + 0.6 + $index * $riser_pitch}] $keys
