@@ -399,9 +399,9 @@ CENTRE_K = kelvin(CENTRE_C)
 
 # fixed coefficients, fitted by scripts/fit_tester.py to a trim run at tt
 COEFFICIENTS = {
-    "dvtp_dt": -1.6324e-03,
-    "kappa_p": 1.6160,
-    "sn_typical": 9.2204e-04,
+    "dvtp_dt": -1.6325e-03,
+    "kappa_p": 1.6145,
+    "sn_typical": 9.2612e-04,
 }
 
 
@@ -472,9 +472,9 @@ CHORD_OFFSET_C = ((HOT_TEMP_C - CENTRE_C) ** 2 - (TESTER_TEMP_C - CENTRE_C) ** 2
 
 # the model's curvature at tt and 1.8 V, in ppm/C^2 of VREF at 27 C (Reference.curvature_ppm,
 # printed by the model bench as curvature_code0_ppm and curvature_code15_ppm), fitted by a model
-# bench run at tt on the bias generator whose pb reference sits on x.
+# bench run at tt on the drawn bias generator.
 TWO_POINT_COEFFICIENTS = {
-    "curvature_code0": 0.1937,
+    "curvature_code0": 0.1983,
     "curvature_code15": 0.1156,
 }
 

@@ -520,3 +520,69 @@ S1 to S5.
        drawn.
      - rows ``startup``, ``startup_crossings``, ``wakeup`` and the three
        wake-up cases
+
+Review of the drawing plan
+--------------------------
+
+The plan for drawing the bias generator, the buffer and the test mux and
+for assembling the macro was reviewed by reading, by one reviewer, against
+the specification, the landed design of 94fc018 and signoff's own
+documentation. The figures of D2 come from the wake-up deck of 94fc018 with
+the nodes saved. Its findings are D1 to D5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ``miller_to_vss`` and ``hold_pulldown_missing`` patched only the
+       netlists, so once the buffer and the bias generator were drawn their
+       rows would run on the unchanged layout, or LVS would fail, and
+       neither counts as a catch.
+     - serious
+     - Each patch also edits the block's layout script (the Miller plates'
+       bottom strap onto the vss track, XDH left out), and each fault
+       rebuilds every GDS with ``make layout``. Both patched layouts pass
+       DRC and LVS against their patched netlists.
+     - faults ``miller_to_vss`` and ``hold_pulldown_missing`` in
+       ``signoff run signoff/algebraicref.toml``
+   * - D2
+     - VREF overshot by up to 15 % when EN returned after a short
+       power-down, from the buffer's slew with stage1 at VSS and from the
+       kick driving ng to 1.75 V, and no row bounded it.
+     - serious
+     - Stage1 parked on VC in power-down (XDS), which also leaves VC below
+       its value so the kick's overshoot brings it up rather than over; the
+       buffer's tail cut to four units. Five peak rows of the project's own
+       at 5 % on the existing start-up and wake-up transients, stepped at
+       0.1 us. Ending the kick early traded the peak for start-up time and
+       was taken back (``doc/failures.rst``).
+     - rows ``peak_after_ramp``, ``peak_after_100us``, ``peak_in_ramp``,
+       ``peak_after_1ms`` and ``peak_after_1us``; tests of
+       ``startup_post.peak_pct``
+   * - D3
+     - The drawn blocks' configurations could have set their own corners.
+     - minor
+     - Locked limits files for bias_gen, ota, test_mux and the macro, each
+       included by the configuration of its name.
+     - check ``lock`` of each configuration
+   * - D4
+     - The area budgets did not close at the drawn core's fill.
+     - serious
+     - Goals on each block's area: bias_gen at most 11,500, ota 16,000,
+       test_mux 1,500 um^2. Drawn: 10,668, 13,910 and 1,191 um^2.
+     - check ``goals`` of each block's configuration
+   * - D5
+     - The plan's port names (VDD, TRIM[3:0]) disagreed with the netlist's
+       lower-case scalars, so a blackbox module would not link to the LEF.
+     - serious
+     - Every block's layout labels its ports with the netlist's names, which
+       LVS ties to the netlist. The LEF, the blackbox module and their
+       OpenROAD link test come with the macro, which is not built yet.
+     - LVS of each block's configuration; the link test is pending with
+       the macro (row ``macro_assembled``)

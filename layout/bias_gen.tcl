@@ -240,10 +240,6 @@ proc right_of {geometry x} {
     return [expr {$x + [dict get $geometry right]}]
 }
 
-proc net_label {net x y layer} {
-    box values [snap_um [expr {$x - 0.1}]] [snap_um [expr {$y - 0.1}]] [snap_um [expr {$x + 0.1}]] [snap_um [expr {$y + 0.1}]]
-    label $net center $layer
-}
 
 # devices
 start_layout $cell
@@ -448,27 +444,7 @@ set chain_start [dict create rt src rb tap]
 set chain_end [dict create rt tap rb vss]
 set chain_count [dict create rt $rt_segments rb $rb_segments]
 set segment_nets [concat dummy [centroid_order $chain_count] dummy]
-set heads {}
-dict for {chain -} $chain_start { dict set seen $chain 0 }
-set slot 0
-foreach chain $segment_nets {
-    if {$chain eq "dummy"} {
-        lappend heads [list $slot vss vss]
-        incr slot
-        continue
-    }
-    set k [dict get $seen $chain]
-    set count [dict get $chain_count $chain]
-    set entry [expr {$k == 0 ? [dict get $chain_start $chain] : "$chain$k"}]
-    set exit [expr {$k == $count - 1 ? [dict get $chain_end $chain] : "$chain[expr {$k + 1}]"}]
-    if {$k % 2 == 0} {
-        lappend heads [list $slot $entry $exit]
-    } else {
-        lappend heads [list $slot $exit $entry]
-    }
-    dict incr seen $chain
-    incr slot
-}
+set heads [snake_heads $segment_nets $chain_start $chain_end $chain_count ""]
 
 # inner nodes of a chain share one side track, their jumpers never overlap
 proc string_track {net} {

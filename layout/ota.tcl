@@ -92,10 +92,6 @@ proc left_end {key} {
     return [expr {[tcl::mathfunc::min {*}[dict get $reaches $key]] + 0.1}]
 }
 
-proc net_label {net x y layer} {
-    box values [snap_um [expr {$x - 0.1}]] [snap_um [expr {$y - 0.1}]] [snap_um [expr {$x + 0.1}]] [snap_um [expr {$y + 0.1}]]
-    label $net center $layer
-}
 
 # devices
 start_layout $cell

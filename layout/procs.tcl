@@ -262,10 +262,42 @@ proc ring_tie {x_ring y_ring net} {
     stub_down [expr {$x - $pad / 2.0}] [expr {$x + $pad / 2.0}] $y $net
 }
 
-proc port_label {net x y layer} {
+# a named inner net, readable by the benches after extraction
+proc net_label {net x y layer} {
     box values [snap_um [expr {$x - 0.1}]] [snap_um [expr {$y - 0.1}]] [snap_um [expr {$x + 0.1}]] [snap_um [expr {$y + 0.1}]]
     label $net center $layer
+}
+
+proc port_label {net x y layer} {
+    net_label $net $x $y $layer
     port make
+}
+
+# heads of interleaved resistor chains, as {slot top_net bottom_net}
+# each chain enters on top and alternates sides, so its segments run in series; dummies sit on vss
+proc snake_heads {order chain_start chain_end chain_count {join _}} {
+    set heads {}
+    dict for {chain -} $chain_start { dict set seen $chain 0 }
+    set slot 0
+    foreach chain $order {
+        if {$chain eq "dummy"} {
+            lappend heads [list $slot vss vss]
+            incr slot
+            continue
+        }
+        set k [dict get $seen $chain]
+        set count [dict get $chain_count $chain]
+        set entry [expr {$k == 0 ? [dict get $chain_start $chain] : "$chain$join$k"}]
+        set exit [expr {$k == $count - 1 ? [dict get $chain_end $chain] : "$chain$join[expr {$k + 1}]"}]
+        if {$k % 2 == 0} {
+            lappend heads [list $slot $entry $exit]
+        } else {
+            lappend heads [list $slot $exit $entry]
+        }
+        dict incr seen $chain
+        incr slot
+    }
+    return $heads
 }
 
 # batch set-up every script starts with

@@ -127,10 +127,6 @@ proc gate_strip {strip ring_top order entries} {
     return [dict create well_bottom $well_bottom well_right $well_right ring_bottom $lower_bottom]
 }
 
-proc net_label {net x y layer} {
-    box values [snap_um [expr {$x - 0.1}]] [snap_um [expr {$y - 0.1}]] [snap_um [expr {$x + 0.1}]] [snap_um [expr {$y + 0.1}]]
-    label $net center $layer
-}
 
 # devices
 start_layout $cell

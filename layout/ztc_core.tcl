@@ -220,29 +220,8 @@ set chain_end [dict create rn vc rp vc rg vss]
 set dummies [lrepeat $dummy_segments dummy]
 set segment_nets [concat $dummies [centroid_order [dict create rn $rn_segments rp $rp_segments rg $rg_segments]] $dummies]
 
-# each head gets a net: the snake enters a chain on top and alternates sides
-set heads {}
-dict for {chain -} $chain_start { dict set seen $chain 0 }
 set total_of [dict create rn $rn_segments rp $rp_segments rg $rg_segments]
-set slot 0
-foreach chain $segment_nets {
-    if {$chain eq "dummy"} {
-        lappend heads [list $slot vss vss]
-        incr slot
-        continue
-    }
-    set k [dict get $seen $chain]
-    set count [dict get $total_of $chain]
-    set entry [expr {$k == 0 ? [dict get $chain_start $chain] : "${chain}_$k"}]
-    set exit [expr {$k == $count - 1 ? [dict get $chain_end $chain] : "${chain}_[expr {$k + 1}]"}]
-    if {$k % 2 == 0} {
-        lappend heads [list $slot $entry $exit]
-    } else {
-        lappend heads [list $slot $exit $entry]
-    }
-    dict incr seen $chain
-    incr slot
-}
+set heads [snake_heads $segment_nets $chain_start $chain_end $total_of]
 
 # inner nodes of a chain share one track a side, their jumpers never overlap
 proc divider_track {net} {

@@ -16,7 +16,8 @@ PROBE = re.compile(r"@[a-z]\.([a-z0-9_.]+)\[")
 # carries, so the budget deck keeps these probes and is run on the schematic only (make budget).
 EXCEPTIONS = {
     "budget.sp": {
-        "xdut.xbias.xnb.msky130_fd_pr__nfet_01v8",
+        "xdut.xbias.xnb1.msky130_fd_pr__nfet_01v8",
+        "xdut.xbias.xnb2.msky130_fd_pr__nfet_01v8",
         "xdut.xcore.xmn.msky130_fd_pr__nfet_01v8",
         "xdut.xcore.xmp.msky130_fd_pr__pfet_01v8",
     },
