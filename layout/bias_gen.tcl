@@ -464,20 +464,8 @@ dict for {side names} $side_names {
         incr index
     }
 }
-set spans [dict create]
-foreach head $heads {
-    lassign $head slot top_net bottom_net
-    set x_left [expr {$string_x + $slot * $segment_pitch + $head_offset}]
-    set x_right [expr {$x_left + $head_width}]
-    set x_mid [expr {($x_left + $x_right) / 2.0}]
-    foreach side {top bottom} net [list $top_net $bottom_net] {
-        set y [dict get $side_y $side [string_track $net]]
-        set y_head [expr {$side eq "top" ? $string_top_y - 0.3 : $string_bottom_y + 0.3}]
-        rect m1 $x_left $y_head $x_right $y
-        via1_at $x_mid $y
-        dict lappend spans "$side $net" $x_mid
-    }
-}
+set spans [head_stubs $heads $string_x $segment_pitch $head_offset $head_width \
+    $string_top_y $string_bottom_y $side_y string_track]
 
 # jumpers, and the string's outer nodes on their own tracks out to the channel
 dict for {key xs} $spans {

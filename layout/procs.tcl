@@ -300,6 +300,25 @@ proc snake_heads {order chain_start chain_end chain_count {join _}} {
     return $heads
 }
 
+# metal1 stubs from every head to its side track, as {side net} -> the stubs' x
+proc head_stubs {heads x_first pitch head_offset head_width top_y bottom_y side_tracks track_of} {
+    set spans [dict create]
+    foreach head $heads {
+        lassign $head slot top_net bottom_net
+        set x_left [expr {$x_first + $slot * $pitch + $head_offset}]
+        set x_right [expr {$x_left + $head_width}]
+        set x_mid [expr {($x_left + $x_right) / 2.0}]
+        foreach side {top bottom} net [list $top_net $bottom_net] {
+            set y [dict get $side_tracks $side [$track_of $net]]
+            set y_head [expr {$side eq "top" ? $top_y - 0.3 : $bottom_y + 0.3}]
+            rect m1 $x_left $y_head $x_right $y
+            via1_at $x_mid $y
+            dict lappend spans "$side $net" $x_mid
+        }
+    }
+    return $spans
+}
+
 # batch set-up every script starts with
 proc start_layout {cell} {
     units microns

@@ -265,20 +265,8 @@ foreach name {rn rp rg vn vp vc vss} {
     incr index
 }
 
-set spans [dict create]
-foreach head $heads {
-    lassign $head slot top_net bottom_net
-    set x_left [expr {$divider_x + $slot * $segment_pitch + $head_offset}]
-    set x_right [expr {$x_left + $head_width}]
-    set x_mid [expr {($x_left + $x_right) / 2.0}]
-    foreach side {top bottom} net [list $top_net $bottom_net] {
-        set y [dict get $side_tracks $side [divider_track $net]]
-        set y_head [expr {$side eq "top" ? $divider_top_y - 0.3 : $divider_bottom_y + 0.3}]
-        rect m1 $x_left $y_head $x_right $y
-        via1_at $x_mid $y
-        dict lappend spans "$side $net" $x_mid
-    }
-}
+set spans [head_stubs $heads $divider_x $segment_pitch $head_offset $head_width \
+    $divider_top_y $divider_bottom_y $side_tracks divider_track]
 
 # jumpers and external tracks
 dict for {key xs} $spans {
