@@ -386,10 +386,10 @@ The buffer's tail has four pb units and its output source 18, with eight
 second-stage nfet units at the mirror's current density. The tail's share of
 the output current stays under that of Cc in Cc plus the 20 pF load, so the
 output can follow the first stage when it slews. Nine tail units left the
-loop 55.4 degrees at 30 pF. Four give 67 to 75 degrees there, and 75 to 82
-degrees at 20 pF, with a unity gain frequency of 0.22 to 0.37 MHz (stability
-and loads benches at tt, ss_cold and ff_hot on the drawn buffer, extracted,
-before the models configuration carried the drawn bias generator).
+loop 55.4 degrees at 30 pF. Four give 66.6 to 77.4 degrees there, and 74.4
+to 85.3 degrees at 20 pF, with a unity gain frequency of 0.22 to 0.36 MHz
+at every corner and crossing (run of 402ab4f, every block extracted). The
+smaller loop gain at 10 kHz lowers the worst PSRR from 38.0 to 35.7 dB.
 
 The sensitive nodes are stage1 and the zero between Rz and the Miller
 plates. Extra capacitance on stage1 costs 4.4 degrees of margin at 30 pF per
@@ -553,37 +553,138 @@ taking 16 s in all. The extracted core lowers the worst PSRR from 39.7 dB to
 
 .. image:: ztc_core_layout.png
 
-``layout/bias_gen.tcl`` draws the bias generator in the same manner, with
-tracks on metal2 over the rows and risers on metal3. N1 and the eight N2
-units, two fingers of w = 16 um each, form a 3 x 3 array with N1 at its
-centre, a dummy column at each end of every row and a row of short dummies
-above and below. XNC1 and XNC2 stand side by side beside the array in two
-rows, crossed between them. The P mirror (two fingers of w = 12.5 um a
-device) and its self-cascodes (eight fingers of w = 10 um) are interdigitated
-ABBA in two rows of one n-well, over the row of the pb units, which keep the
-orientation of the core's legs. The resistor string is twelve 50 um segments,
-three of XRT and seven of XRB interleaved, with a dummy tied to VSS at each
-end. Every segment has its own two heads, so XRB/XRT is exactly 7/3 against
-2.3245 for the two long resistors before, which raises V0 by 0.3 % and the pb
-current by 0.6 % at tt.
+The other blocks are drawn the same way, each by its own script that
+sources ``layout/procs.tcl`` (rectangles, via stacks, generated devices,
+bundles of metal2 tracks, tap rings, the common-centroid order, labels and
+the resistor snake). Every port carries the netlist's lower-case name, and
+so does every inner net that a bench reads (pm, d2, p2, ng, x, vb, hold and
+kick in the bias generator, common, stage1, mirror and zero in the buffer),
+so the benches probe the extracted blocks by the same names.
 
-The block is 10,738 um^2 and carries 1.22 pF of wiring capacitance, of which
-pb has 58 fF, ng 240 fF, pm 186 fF, x 34 fF and hold 32 fF
-(``signoff run signoff/bias_gen.toml`` of f3eb9dd, extracted layout). Its row,
-the current of one pb unit over beta V0^2, reads 0.263 (ss_cold) to 0.332
-(ff_hot) both on the schematic and extracted, because the extraction adds
-capacitance only.
+``layout/bias_gen.tcl`` puts N1 and the eight N2 units, two fingers of
+w = 16 um each, in a 3 x 3 array with N1 at its centre, a dummy column at
+each end of every row and a row of short dummies above and below. XNC1 and
+XNC2 stand side by side in two rows, crossed between them. The P mirror (two
+fingers of w = 12.5 um a device) and its self-cascodes (eight fingers of
+w = 10 um) are interdigitated ABBA in two rows of one n-well, over the row
+of the pb units, which keep the orientation of the core's legs. The
+resistor string is twelve 50 um segments, three of XRT and seven of XRB
+interleaved, with a dummy tied to VSS at each end. Every segment has its own
+two heads, so XRB/XRT is exactly 7/3 against 2.3245 for the two long
+resistors before, which raises V0 by 0.3 % and the pb current by 0.6 % at
+tt, and the model's coefficients were refitted on it. The outer P1 and PC1
+fingers have no dummy beside them, about 1 um from the n-well's edge, which
+the models do not simulate.
 
-The wiring on hold lengthens the kick after a short power-down. With the
-drawn block in the whole circuit, VREF peaks 4.2 % over its final value after
-1 us of power-down at tt, against 0.4 % with the schematic, and that wake-up
-takes 23.0 us against 8.9 us (``signoff sim`` of the wake bench at tt on a copy
-of ``signoff/algebraicref.toml`` with bias_gen's layout key, f3eb9dd).
-With 45 fF added to hold in the schematic alone, the same bench gives a peak of
-3.7 % and 21.9 us, so the kick's end (XPH) must be sized against the extracted
-hold.
+``layout/ota.tcl`` puts the tail and the output source in two rows of pb
+units about one bundle, the input pair's eight units ABBA over BAAB with a
+dummy at each end in their own n-wells tied to common, the mirror and the
+eight second-stage units in one row with MN1 and MN2 at its centre, Rz
+straight beside the stage1 risers and the four Miller plates in a row with
+their bottom plates joined on metal3 to the output. ``layout/test_mux.tcl``
+puts the three gates in a column of strips by the TPIN riser, each tee's
+middle device between its outer two, with VN and VP each between two VSS
+tracks.
+
+Each block has a configuration of its own (``signoff/BLOCK.toml``) with the
+five corners of the locked file of its name, DRC, LVS, extraction, one row
+on the block alone and a goal on its area. All four end in SIGNOFF PASS
+(``signoff run`` of commit 405bc2f, extracted layouts):
+
+==========  ==========  ===========  =========  ====================================  =========================
+Block       Area (um2)  Goal (um2)   Wiring     Row on the block alone                Worst over five corners
+==========  ==========  ===========  =========  ====================================  =========================
+ztc_core    32,603      none         2.13 pF    VC at the untrimmed code              0.5444 to 0.5554 V
+bias_gen    10,668      11,500       1.20 pF    pb unit current over beta V0^2        0.263 to 0.332
+ota         13,910      16,000       1.54 pF    offset in unity gain at 0.55 V        0.029 to 0.036 mV
+test_mux    1,191       1,500        0.14 pF    on-resistance, VN to TPIN at 1.6 V    8.1 to 16.7 kOhm
+==========  ==========  ===========  =========  ====================================  =========================
+
+The nodes whose wiring moves a row were given a limit before their blocks
+were drawn into the whole reference. Stage1 costs 4.4 degrees of margin at
+30 pF per picofarad and zero 0.6 degrees (loads bench at ff_hot with a
+capacitor added to the schematic buffer). pb and ng set the wake-up through
+the charge that the kick moves, so their wiring is held to 2 % of the gate
+capacitance they carry. The trim gates hold a static code, so only their
+coupling matters.
+
+=========  =====================  ========  =========================================
+Node       Limit                  Drawn     Reason
+=========  =====================  ========  =========================================
+stage1     1 pF                   84 fF     keeps 62 degrees at 30 pF at ff_hot
+zero       3 pF                   300 fF    keeps 64 degrees at 30 pF at ff_hot
+pb         1.4 pF                 57 fF     2 % of some 70 pF of unit gates
+ng         0.3 pF                 239 fF    2 % of some 14 pF of pair and NB gates
+trim_on    as drawn in the core   core      static code, driven by kit cells
+=========  =====================  ========  =========================================
+
+With the four blocks drawn every row of the models configuration runs on
+their extracted netlists. The table gives each row's worst figure with the
+bias generator, the buffer and the test mux as schematics (the run of
+17cf4bb, the previous head, core extracted) and as drawn (the run of
+402ab4f, four blocks extracted, before the model's refit). The buffer's
+tail was cut between the two runs, which moves the buffer's rows, the
+supply current and PSRR; the peak rows are new.
+
+=============================  ============  ============  ==========================
+Row                            Schematic     Drawn         Unit, where (drawn)
+=============================  ============  ============  ==========================
+temperature_coefficient        23.49         21.68         ppm/C, ss_cold_res_low
+untrimmed_spread (upper)       0.56344       0.56713       V, ss_cold, 30 samples
+startup                        38.66         37.83         us, ss_cold
+psrr                           38.03         35.67         dB, ss_cold
+supply_current                 19.14         17.54         uA, tt
+test_pin                       0.024         0.024         mV, fs_cold at 85 C
+model_agreement                0.0391        0.0208        %, sf_cold
+output_noise (stretch)         83.5          85.3          uVrms, ff_hot
+vref_typical                   0.55022       0.55089       V, tt
+vref_corners                   0.5373-       0.5380-       V, ff_hot_low to
+                               0.5622        0.5629        ss_cold_res_low
+buffer_phase_margin            64.55         74.38         deg, ss_cold_res_low
+core_leg_headroom              0.110         0.114         V, sf_cold
+bias_stack_margin              0.200         0.201         V, ss_cold_res_low
+buffer_tail_margin             0.350         0.388         V, sf_cold
+trim_prediction                20.17         14.15         ppm/C, ff_hot_low
+line_regulation                0.522         0.528         %/V, ss_cold_res_low
+untrimmed_spread_every_corner  0.5709        0.5747        V, ss_cold_res_low (miss)
+buffer_load_30pf               55.39         66.60         deg, ss_cold_res_low
+buffer_load_300k               56.96         68.50         deg, ss_cold_res_low
+model_elsewhere                0.094         0.095         %, sf_cold
+model_slope                    1.99          1.63          ppm/C, ss_cold_res_low
+model_trim_excess              20.39         14.90         ppm/C, ff_hot_low
+noise_model                    3.7           4.3           %, ss_cold_res_low
+startup_crossings              41.06         40.34         us, ff_hot_low
+wakeup                         34.11         32.14         us, ff_hot_low
+wakeup_after_1ms               34.29         32.87         us, ff_hot_low
+wakeup_after_1us               31.94         22.10         us, ff_hot
+wakeup_in_ramp                 40.14         40.10         us, ff_hot_low
+peak_after_ramp                0.93          1.24          %, ff_hot
+peak_after_100us               0.48          1.20          %, ff_hot
+peak_after_1ms                 0.42          1.21          %, ff_hot
+peak_after_1us                 19.73         4.07          %, ff_hot
+peak_in_ramp                   1.02          1.22          %, ss_cold_res_low
+powerdown_current              0.0734        0.0676        uA, ff_hot
+mux_recovery                   47.34         47.68         us, ff_hot_low
+supply_slope_shift             2.75          2.39          ppm/C, tt
+two_point_excess               4.98          15.42         ppm/C, fs_cold (pending)
+=============================  ============  ============  ==========================
+
+The peak figures of the schematic column come from the start-up and wake
+benches at 0.1 us steps on the same circuits (commit 2bb5898, before the
+buffer changed), since the previous head had no peak rows. The
+untrimmed_spread_every_corner stretch row, met at 0.5709 V before, now
+misses at 0.5747 V, and the 30-sample 3-sigma at ss_cold moved by 3.7 mV.
+Splitting the bias generator's devices into fingers and renumbering them by
+extraction changes how the fixed seeds fall on the devices, and the bias
+current rose 0.6 % with the 7/3 string. The two-point row's worst rose from
+4.98 to 15.42 ppm/C, one code off at more samples, before the curvature
+was refitted.
 
 .. image:: bias_gen_layout.png
+
+.. image:: ota_layout.png
+
+.. image:: test_mux_layout.png
 
 Model
 -----
