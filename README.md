@@ -58,31 +58,41 @@ The figures below come from a whole `signoff run signoff/algebraicref.toml` of c
 | Operating point settled, VREF drift over 10 us (project row) | at most 0.01 mV | 0 mV | every sample | extracted core |
 | Untrimmed 3-sigma, every corner (project stretch row) | 0.528 to 0.572 V | 0.5292 to 0.5709 V | ff_hot_low, ss_cold_res_low | extracted core |
 
-The core alone (`signoff run signoff/core.toml` of commit 6c8cf29) passes DRC, LVS and its row on the extracted layout: VC at the untrimmed code 0.5436 to 0.5546 V over the five corners, in 32,603 um^2.
+Every analog block is drawn, and each passes DRC, LVS and its own row on its extracted layout at the five corners (`signoff run` of each block's configuration at commit 405bc2f, SIGNOFF PASS for all four):
+
+| Block | Area | Area goal | Row on the block alone | Over five corners |
+|---|---|---|---|---|
+| ztc_core | 32,603 um^2 | none | VC at the untrimmed code | 0.5444 to 0.5554 V |
+| bias_gen | 10,668 um^2 | 11,500 um^2 | pb unit current over beta V0^2 | 0.263 to 0.332 |
+| ota | 13,910 um^2 | 16,000 um^2 | offset in unity gain at 0.55 V | 0.029 to 0.036 mV |
+| test_mux | 1,191 um^2 | 1,500 um^2 | on-resistance from VN to TPIN at 1.6 V | 8.1 to 16.7 kOhm |
 
 ![ztc_core layout](doc/ztc_core_layout.png)
+![bias_gen layout](doc/bias_gen_layout.png)
+![ota layout](doc/ota_layout.png)
+![test_mux layout](doc/test_mux_layout.png)
 
-Drawn by `make layout-png` from the GDS that `make layout` builds.
+Each picture is drawn by `make layout-png` from the GDS that `make layout` builds.
 
 ## Use
 
 Two commands do all the set-up on a fresh machine of this project's kind (SKY130 under `PDK_ROOT`, the OpenROAD flow under `FLOW_HOME`, ngspice, Yosys, Magic, Netgen, KLayout, OpenROAD and `signoff` installed; Icarus Verilog is installed by CI, and both commands put the Python packages into a virtual environment in `build/venv`, since a system Python may refuse pip):
 
     make typical      # the whole reference at tt: VREF, supply current, TC after the trim at 1.8 V
-    bash .ci/run      # installs what the tests use, runs the flow, draws the core, runs signoff and pytest
+    bash .ci/run      # installs what the tests use, runs the flow, draws every block, runs signoff and pytest
 
-`make sweeps` prints the flat points of both diodes under the bias generator's own current law, `make layout` draws the core into `build/layout/`, `make flow` takes the control logic through the OpenROAD flow into `build/flow/`, `make budget` splits the untrimmed spread at ss_cold by contributor, `make en-pulse` runs power-downs of 10 ns to 1 us at sf_cold, ss_cold and tt, and `make plots RUN=<commit>` draws the datasheet's curves from the records of the last `signoff run`.
+`make sweeps` prints the flat points of both diodes under the bias generator's own current law, `make layout` draws every block into `build/layout/`, `make flow` takes the control logic through the OpenROAD flow into `build/flow/`, `make budget` splits the untrimmed spread at ss_cold by contributor, `make en-pulse` runs power-downs of 10 ns to 1 us at sf_cold, ss_cold and tt, and `make plots RUN=<commit>` draws the datasheet's curves from the records of the last `signoff run`.
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every row of `signoff/algebraicref.toml` at the corners of the specification and the core's DRC, LVS and extracted row in `signoff/core.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints at the end of every run.
+The project needs the `signoff` command, which judges every row of `signoff/algebraicref.toml` at the corners of the specification, with every analog block extracted from its layout, and each drawn block's DRC, LVS, extraction, own row and area goal in `signoff/core.toml`, `signoff/bias_gen.toml`, `signoff/ota.toml` and `signoff/test_mux.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints at the end of every run.
 
 ## Layout of the tree
 
 | Folder | Content |
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and the top level `algebraicref.spice` |
-| `layout/` | `ztc_core.tcl`, the Magic script that draws the core |
+| `layout/` | one Magic script a block (`ztc_core.tcl`, `bias_gen.tcl`, `ota.tcl`, `test_mux.tcl`) and the procedures they share (`procs.tcl`) |
 | `rtl/` | `ctrl.sv`, taken through the stock sky130hd flow (`flow/`, `make flow`) and typed out from the routed netlist by `scripts/ctrl_spice.py` into `ip/ctrl.spice` (generated) |
 | `tb/` | the control logic's self-checking testbench and its reset test, run in Icarus by the logic bench |
 | `flow/` | the OpenROAD flow's configuration, SDC and run script for the control logic |
@@ -90,4 +100,4 @@ The project needs the `signoff` command, which judges every row of `signoff/alge
 | `algebraicref/` | the model and its trim search, the tester sequence, measurement helpers and the command benches |
 | `signoff/` | configuration, locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults |
-| `doc/` | datasheet and its curves, design notes, design review, design failures and the core's layout plot |
+| `doc/` | datasheet and its curves, design notes, design review, design failures and a layout plot of each block |
