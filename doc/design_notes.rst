@@ -600,8 +600,9 @@ ota         13,910      16,000       1.54 pF    offset in unity gain at 0.55 V  
 test_mux    1,191       1,500        0.14 pF    on-resistance, VN to TPIN at 1.6 V    8.1 to 16.7 kOhm
 ==========  ==========  ===========  =========  ====================================  =========================
 
-The nodes whose wiring moves a row were given a limit before their blocks
-were drawn into the whole reference. Stage1 costs 4.4 degrees of margin at
+The nodes whose wiring moves a row have the limits below. Those of stage1
+and zero were measured after the buffer's first layout and before the bias
+generator went into the whole reference. Stage1 costs 4.4 degrees of margin at
 30 pF per picofarad and zero 0.6 degrees (loads bench at ff_hot with a
 capacitor added to the schematic buffer). pb and ng set the wake-up through
 the charge that the kick moves, so their wiring is held to 2 % of the gate
