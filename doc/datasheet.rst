@@ -3,7 +3,7 @@ AlgebraicRef: 0.55 V all-MOS voltage reference for SKY130
 
 AlgebraicRef is a 0.55 V voltage reference IP for the SKY130 process that
 needs no bipolar device. It runs from 1.6 V to 1.98 V over -20 C to 85 C,
-draws 19.1 uA (0.87 nA when powered down through EN) and drives 20 pF in
+draws 17.5 uA (0.89 nA when powered down through EN) and drives 20 pF in
 parallel with 1 MOhm. A diode-connected
 nfet_01v8 and a diode-connected pfet_01v8 run near their zero temperature
 coefficient currents, a res_high_po divider sums their gate voltages so that
@@ -18,31 +18,34 @@ copy of the bias current.
 =========================================  ==================  ================
 Parameter (all corners and crossings)      Value               Source
 =========================================  ==================  ================
-Output voltage, untrimmed, tt              0.5502 V            extracted core
-Temperature coefficient after trim (box)   23.5 ppm/C at most  extracted core
-TC after two-point trim, per part (box)    14.2 ppm/C at most  extracted core
-Output voltage after trim, -20 to 85 C     0.5321 to 0.5580 V  extracted core
-Line regulation, 1.6 to 1.98 V             0.52 %/V at most    extracted core
-Supply current, tt                         19.1 uA             extracted core
-PSRR at 10 kHz                             38.0 dB at least    extracted core
-Output noise, 10 Hz to 100 kHz             83.5 uVrms at most  extracted core
-Start-up to 1%                             41.1 us at most     extracted core
-Supply current in power-down, tt           0.87 nA             extracted core
-Wake-up from EN to 1%                      34.3 us at most     extracted core
+Output voltage, untrimmed, tt              0.5509 V            extracted blocks
+Temperature coefficient after trim (box)   21.7 ppm/C at most  extracted blocks
+TC after two-point trim, per part (box)    25.8 ppm/C at most  extracted blocks
+Output voltage after trim, -20 to 85 C     0.5328 to 0.5589 V  extracted blocks
+Line regulation, 1.6 to 1.98 V             0.53 %/V at most    extracted blocks
+Supply current, tt                         17.5 uA             extracted blocks
+PSRR at 10 kHz                             35.7 dB at least    extracted blocks
+Output noise, 10 Hz to 100 kHz             85.3 uVrms at most  extracted blocks
+Start-up to 1%                             40.3 us at most     extracted blocks
+Supply current in power-down, tt           0.89 nA             extracted blocks
+Wake-up from EN to 1%                      32.9 us at most     extracted blocks
+Peak of VREF over its final value          4.1 % at most       extracted blocks
 =========================================  ==================  ================
 
 Every figure in this datasheet comes from ``signoff run
-signoff/algebraicref.toml`` of commit d8cc192 (SIGNOFF OPEN, only the
-two-point row of ``signoff/pending`` fails), with the core (ztc_core)
-extracted from its layout with its wiring capacitance and the other blocks
-simulated from their schematics. It is written "extracted core" below. The
-per-part figures of both trim procedures come from ``signoff sim
-signoff/algebraicref.toml two_point`` of commit b1b54cf, which runs the
-one-point procedure on each sample too and has the circuits of d8cc192.
-Figures of the model come from the model bench of the signoff run and are
-written "model". The curves are drawn by ``scripts/datasheet_plots.py``
-from the records of the signoff run (``make plots RUN=d8cc192``), and each
-names the run under its axes.
+signoff/algebraicref.toml`` of commit 1ec917c (SIGNOFF OPEN, with the
+two-point row as the one row that fails, listed in ``signoff/pending``, and
+all six planted faults caught), unless its paragraph names another run. In
+that run the four analog blocks (bias_gen, ztc_core, ota and test_mux) are
+extracted from their layouts with their wiring capacitance and no wiring
+resistance, and the control logic is simulated from the netlist typed out of
+its routed flow. It is written "extracted blocks" below. Figures of the
+model come from the model bench of the same run and are written "model".
+The few figures of older runs were taken on the circuits before the
+buffer's tail and second stage and the bias generator's resistor string
+changed, with only the core drawn, and each of them names its run. The
+curves are drawn by ``scripts/datasheet_plots.py`` from the records of the
+signoff run, and each names the run under its axes.
 
 Block diagram
 -------------
@@ -127,166 +130,176 @@ is tt. The output load is 20 pF in parallel with 1 MOhm unless stated.
      - Source
    * - Output voltage, untrimmed
      - code 8, each corner
-     - 0.5373
-     - 0.5502
-     - 0.5622
+     - 0.5380
+     - 0.5509
+     - 0.5629
      - V
-     - extracted core
+     - extracted blocks
    * - Output voltage, untrimmed, 3-sigma
      - ss_cold, 30 mismatch samples
-     - 0.5456
+     - 0.5439
      -
-     -
-     - 0.5634
-     - extracted core
+     - 0.5671
+     - V
+     - extracted blocks
    * - Output voltage, untrimmed, 3-sigma at every corner
      - 30 mismatch samples a corner
-     - 0.5292
+     - 0.5274
      -
-     -
-     - 0.5709
-     - extracted core
+     - 0.5747
+     - V
+     - extracted blocks
    * - Output voltage after trim
      - -20 to 85 C, 1.6 to 1.98 V, code of the tester procedure
-     - 0.5321
+     - 0.5328
      -
-     -
-     - 0.5580
-     - extracted core
+     - 0.5589
+     - V
+     - extracted blocks
    * - Temperature coefficient after trim (box)
      - -20 to 85 C, at 1.6, 1.8 and 1.98 V
-     - 4.2
-     - 6.0
-     - 23.5
+     - 5.7
+     - 7.7
+     - 21.7
      - ppm/C
-     - extracted core
+     - extracted blocks
    * - Line regulation
      - 1.6 to 1.98 V, 27 C, code 8
-     - 0.45
-     - 0.48
-     - 0.52
+     - 0.46
+     - 0.49
+     - 0.53
      - %/V
-     - extracted core
+     - extracted blocks
    * - PSRR
      - 10 kHz, code 8
-     - 38.0
-     - 40.2
-     - 40.2
+     - 35.7
+     - 37.4
+     - 37.8
      - dB
-     - extracted core
+     - extracted blocks
    * - Slope shift with supply
      - box TC at the one-point code, worse of 1.6 and 1.98 V less 1.8 V
-     - 1.36
-     - 2.34
-     - 2.75
+     - 0.87
+     - 1.39
+     - 2.22
      - ppm/C
-     - extracted core
+     - extracted blocks
    * - TC after two-point trim, per part (box)
      - worst of 1.6, 1.8 and 1.98 V, 3 mismatch samples a corner
-     - 5.0
-     - 7.2
-     - 14.2
+     - 6.2
+     - 7.3
+     - 25.8
      - ppm/C
-     - extracted core
+     - extracted blocks
    * - Supply current
      - idle, every corner
-     - 14.9
-     - 19.1
-     - 24.4
+     - 13.7
+     - 17.5
+     - 22.3
      - uA
-     - extracted core
+     - extracted blocks
    * - Start-up time to 1% of final value
      - 10 us supply ramp, 10 mismatch samples a corner
-     - 18.1
-     - 27.7
-     - 41.1
+     - 23.9
+     - 26.5
+     - 40.3
      - us
-     - extracted core
+     - extracted blocks
    * - Supply current in power-down
      - EN low, last 100 us of 1 ms
-     - 0.51
-     - 0.87
-     - 73.4
+     - 0.54
+     - 0.89
+     - 67.6
      - nA
-     - extracted core
+     - extracted blocks
    * - Wake-up time to 1% of the value before power-down
      - EN rising at a steady supply, after 100 us, 1 ms or 1 us of
        power-down; 10 mismatch samples a corner after 100 us
-     - 12.3
-     - 23.4
-     - 34.3
+     - 9.8
+     - 21.8
+     - 32.9
      - us
-     - extracted core
+     - extracted blocks
    * - Start-up time with EN rising 5 us into the supply ramp
      - from the start of the 10 us ramp
-     - 17.8
+     - 18.5
      - 26.5
      - 40.1
      - us
-     - extracted core
+     - extracted blocks
+   * - Peak of VREF over its final value
+     - highest after the ramp, with EN in the ramp and after 100 us, 1 ms
+       and 1 us of power-down
+     -
+     - 1.76
+     - 4.07
+     - %
+     - extracted blocks
    * - Output noise
      - 10 Hz to 100 kHz, code 8
-     - 71.4
-     - 78.0
-     - 83.5
+     - 73.3
+     - 79.8
+     - 85.3
      - uVrms
-     - extracted core
+     - extracted blocks
    * - Test pin error
      - 100 us after select, 85 C, 10 pF
      -
-     -
      - 0.002
      - 0.024
-     - extracted core
+     - mV
+     - extracted blocks
    * - Buffer phase margin
      - rated load
-     - 64.5
-     - 72.7
-     - 81.0
+     - 74.4
+     - 79.7
+     - 85.3
      - deg
-     - extracted core
+     - extracted blocks
    * - Buffer unity-gain frequency
      - rated load
-     - 0.46
-     - 0.58
-     - 0.69
+     - 0.22
+     - 0.29
+     - 0.36
      - MHz
-     - extracted core
+     - extracted blocks
    * - Trim code picked
      - 10 mismatch samples a corner
      - 4
-     - 6
+     - 5
      - 8
      -
-     - extracted core
+     - extracted blocks
    * - Trim step
      - largest step between adjacent codes
      -
-     -
+     - 15.2
      - 15.3
-     - 15.5
-     - extracted core
+     - ppm/C
+     - extracted blocks
    * - Model against transistors
      - -20 to 85 C at the procedure's code
-     - 0.012
+     - 0.010
      - 0.016
-     - 0.039
+     - 0.021
      - %
      - model
    * - Model noise against .noise
      - 10 Hz to 100 kHz, code 8
-     - 0.6
-     - 0.9
-     - 3.7
+     - 1.1
+     - 1.7
+     - 4.3
      - %
      - model
 
-The 3-sigma spread at every corner is a stretch figure and now keeps inside
-0.528 V to 0.572 V at every corner. The start-up time at the two crossings
-(41.1 us at ff_hot_low) is held to 50 us by a row of its own, as is every
-wake-up. The temperature coefficient after the one-point trim reaches
-23.5 ppm/C at ff_hot_low, where the procedure picks code 6 against the best
-code 8 (Trim and test).
+The 3-sigma spread at every corner is a stretch figure. It misses 0.528 V
+to 0.572 V at both crossings, with 0.5274 V at ff_hot_low and 0.5747 V at
+ss_cold_res_low, and is listed as open. The start-up time at the two
+crossings (40.3 us at ff_hot_low) is held to 50 us by a row of its own, as
+is every wake-up, and every peak of VREF is held to 5 %. The temperature
+coefficient after the one-point trim reaches 21.7 ppm/C at ss_cold_res_low
+and 1.98 V, where the procedure picks code 5 against the best code 4 (Trim
+and test).
 
 Line regulation, PSRR at 10 kHz and the slope's shift with supply by corner
 (line regulation at 27 C and code 8, the shift at the one-point code):
@@ -295,13 +308,13 @@ Line regulation, PSRR at 10 kHz and the slope's shift with supply by corner
 Corner             Line regulation  PSRR        Slope shift
                    (%/V)            (dB)        (ppm/C)
 =================  ===============  ==========  ================
-tt                 0.482            40.2        2.34
-ss_cold            0.502            38.0        2.18
-ff_hot             0.470            40.1        1.61
-sf_cold            0.513            39.5        1.36
-fs_cold            0.465            39.6        2.75
-ss_cold_res_low    0.522            39.0        1.95
-ff_hot_low         0.454            39.3        2.04
+tt                 0.487            37.4        1.39
+ss_cold            0.509            35.7        2.22
+ff_hot             0.473            37.8        1.21
+sf_cold            0.519            36.9        0.87
+fs_cold            0.467            36.9        1.95
+ss_cold_res_low    0.528            36.8        1.97
+ff_hot_low         0.457            36.6        1.99
 =================  ===============  ==========  ================
 
 Supply current by corner:
@@ -309,13 +322,13 @@ Supply current by corner:
 =================  ================  ================  =====================
 Corner             Supply (uA)       Bias (uA)         Buffer (uA)
 =================  ================  ================  =====================
-tt                 19.14             1.350             9.14
-ss_cold            14.90             1.063             7.17
-ff_hot             24.36             1.709             11.61
-sf_cold            17.53             1.253             8.42
-fs_cold            16.18             1.149             7.79
-ss_cold_res_low    16.77             1.183             7.99
-ff_hot_low         21.78             1.549             10.49
+tt                 17.54             1.358             7.51
+ss_cold            13.68             1.071             5.91
+ff_hot             22.29             1.717             9.51
+sf_cold            16.06             1.258             6.92
+fs_cold            14.84             1.158             6.41
+ss_cold_res_low    15.40             1.192             6.58
+ff_hot_low         19.91             1.555             8.60
 =================  ================  ================  =====================
 
 The buffer's current comes from its own bias bench (``buffer``, at the
@@ -326,107 +339,147 @@ Typical characteristics
 -----------------------
 
 VREF over temperature at the code that the tester procedure picks, at 1.8 V
-for tt and at each corner's own supply otherwise, is the first figure above.
-Each curve keeps within 1.3 mV over -20 C to 85 C.
+at every corner, is the first figure above. Each curve keeps within 1.2 mV
+over -20 C to 85 C.
 
 .. image:: vref_supply.png
 
-VREF rises 0.93 mV to 1.12 mV from 1.6 V to 1.98 V at 27 C. About half of
-the rise comes from the bias current, whose multiplier still sees the supply
-through the drain conductance of its pair, and the rest from the PMOS legs
-near their knee and the one reference unit that keeps its own VSD.
+VREF rises 0.93 mV to 1.13 mV from 1.6 V to 1.98 V at 27 C. The rise comes
+from the bias current, whose multiplier still sees the supply through the
+drain conductance of its pair, and from the PMOS legs near their knee and the
+one reference unit that keeps its own VSD.
 
 .. image:: trim_codes.png
 
-VREF at 27 C rises about 2.3 mV a code. The output slope rises 15 ppm/C from
-code 0 to code 1 and 9 ppm/C from code 14 to code 15, because the PMOS slope
-follows the square root of the branch current. Over the corners it runs from
--103.7 ppm/C at code 0 to +114.4 ppm/C at code 15, and the best code lies
-between 4 and 8.
+VREF at 27 C rises about 2.3 mV a code. The output slope rises about
+15 ppm/C from code 0 to code 1 and 9 ppm/C from code 14 to code 15, because
+the PMOS slope follows the square root of the branch current. Over the
+corners it runs from -99.2 ppm/C at code 0 (ff_hot_low) to +117.0 ppm/C at
+code 15 (ss_cold_res_low), and the best code lies between 4 and 8.
 
 .. image:: psrr.png
 
-The supply rejection is 44 to 52 dB at low frequency. It dips to 33.9 dB
-near 35 kHz (ss_cold_res_low), where the buffer's loop gain has fallen and
+The supply rejection is 44 to 52 dB at low frequency. It dips to 31.9 dB
+near 30 kHz (ss_cold_res_low), where the buffer's loop gain has fallen and
 the VC filter has not yet taken over, and recovers above 100 kHz. At 10 kHz
-it is 38.0 to 40.2 dB, under the 45 dB aimed at.
+it is 35.7 to 37.8 dB, under the 45 dB aimed at.
 
 .. image:: noise.png
 
 The output noise is flicker noise of the bias generator up to about 10 kHz.
 The 4.8 pF filter on VC and the buffer's bandwidth roll it off above 20 kHz.
-The model's split at tt gives 66.4 uVrms from the bias current, 28.6 uVrms
-from the buffer, 25.8 uVrms from the divider, 16.9 uVrms from the two diodes
+The model's split at tt gives 66.3 uVrms from the bias current, 34.9 uVrms
+from the buffer, 25.7 uVrms from the divider, 16.9 uVrms from the two diodes
 and 4.5 uVrms from the mirror legs' own noise.
 
 .. image:: startup.png
 
-The bias generator starts just after the end of the supply ramp (10.6 us at tt).
-Until its current settles the mirror gate pb overshoots, VN and VP rise to
-about 1.5 V, and the buffer's output source turns on before its second stage
-takes the load, so VREF runs about 0.1 V ahead of VC for a microsecond. VREF
-then follows VC, which charges through the divider's 1.1 MOhm into the VC
-filter, and is within 1% at 26.6 us to 27.7 us at tt.
+The bias generator starts just after the end of the supply ramp (10.7 us at
+tt, bias bench). Until its current settles the mirror gate pb overshoots and
+so do VN and VP, and the buffer's output source turns on before its second
+stage takes the load, so VREF jumps to 0.44 V at 12.2 us and falls back to
+0.25 V within a microsecond (tt sample 1, drawn above). VREF then follows VC,
+which charges through the divider's 1.1 MOhm into the VC filter, and is
+within 1% at 26.1 us to 26.7 us over the ten samples at tt.
 
 Power-down
 ----------
 
 EN low powers the reference down. The bias generator's mirror gate is pulled
 to VDD, which turns off every mirrored current, the multiplier is stopped,
-VREF is pulled to VSS by a small nfet so the load never floats, and TPIN is
-high impedance whatever TSEL is. TRIM and TSEL may change while EN is low.
-When EN rises the start-up runs again, and VREF returns within 1 % of its
-value before the power-down. EN must stay low for at least 1 us. Shorter
-pulses of 10 ns to 500 ns also woke the part within 33.1 us at sf_cold,
-ss_cold and tt in a run outside CI (``make en-pulse``, extracted core and
-schematic blocks, with the test mux of a72c319, which takes no part in the
-wake-up).
+the buffer's first stage is parked on VC, VREF is pulled to VSS by a small
+nfet so the load never floats, and TPIN is high impedance whatever TSEL is.
+TRIM and TSEL may change while EN is low. When EN rises the start-up runs
+again, and VREF returns within 1 % of its value before the power-down. EN
+must stay low for at least 1 us.
 
-=================  ===========  ============  ============  ===========  ============
-Corner             Supply in    Wake-up       Wake-up       Wake-up      EN rising in
-                   power-down   after 100 us  after 1 ms    after 1 us   the ramp
-                   (nA)         (us, 10       (us)          (us)         (us from
-                                samples)                                 ramp start)
-=================  ===========  ============  ============  ===========  ============
-tt                 0.87         22.3 to 23.4  23.0          27.1         26.5
-ss_cold            0.51         28.9 to 30.8  30.7          31.8         37.8
-ff_hot             73.4         12.3 to 13.1  13.6          23.9         17.8
-sf_cold            0.51         22.2 to 23.8  23.8          26.6         31.3
-fs_cold            0.80         25.0 to 25.9  25.9          25.1         31.2
-ss_cold_res_low    0.51         14.0 to 15.0  14.8          22.8         22.8
-ff_hot_low         70.4         32.9 to 34.1  34.3          31.9         40.1
-=================  ===========  ============  ============  ===========  ============
+Shorter pulses of 10 ns to 500 ns woke the part within 33.1 us at sf_cold,
+ss_cold and tt in an older run of ``make en-pulse`` outside CI (core
+extracted, other blocks as schematics, with the test mux of a72c319, which
+takes no part in the wake-up). That run predates the parking of the
+buffer's first stage and the present bias string, and it has not been
+repeated on the drawn blocks.
 
-The power-down current is the leakage of the mirror units with VSG of zero,
-largest when hot. After a short power-down the bias overshoots on waking
-and VREF rises some 80 mV before it settles, so the wake-up after 1 us takes
-longer than after 1 ms at most corners.
+Start-up and wake-up times count to 1 % of the final value, or of the value
+before the power-down. The start-up and the wake-up after 100 us come from
+the ten mismatch samples of each corner, the others from one run a corner.
+
+=================  ===========  ============  ============  ==========  ==========  ============
+Corner             Supply in    Start-up      Wake-up       Wake-up     Wake-up     EN rising in
+                   power-down   (us from      after 100 us  after 1 ms  after 1 us  the ramp
+                   (nA)         ramp start)   (us)          (us)        (us)        (us from
+                                                                                    ramp start)
+=================  ===========  ============  ============  ==========  ==========  ============
+tt                 0.89         26.1 to 26.7  21.5 to 22.0  22.1        21.6        26.5
+ss_cold            0.55         36.9 to 37.8  28.9 to 29.6  29.9        13.5        36.9
+ff_hot             67.6         25.6 to 27.1  19.4 to 20.6  20.3        22.1        18.5
+sf_cold            0.54         30.5 to 31.2  22.1 to 22.6  22.9        19.5        30.8
+fs_cold            0.81         31.5 to 32.0  24.4 to 24.8  25.2        9.8         31.6
+ss_cold_res_low    0.55         23.9 to 32.0  14.2 to 14.6  14.6        21.5        31.5
+ff_hot_low         64.8         39.7 to 40.3  31.5 to 32.1  32.9        20.1        40.1
+=================  ===========  ============  ============  ==========  ==========  ============
+
+The highest VREF over its final value, or over its value before the
+power-down, in percent, from the runs without mismatch that the peak rows
+judge (at most 5 % each):
+
+=================  ==========  ============  ==========  ==========  ==========
+Corner             After the   After 100 us  EN in the   After 1 ms  After 1 us
+                   ramp                      ramp
+=================  ==========  ============  ==========  ==========  ==========
+tt                 0.048       0.000         0.034       0.000       1.760
+ss_cold            0.005       0.000         0.007       0.000       0.735
+ff_hot             1.238       1.200         0.882       1.207       4.065
+sf_cold            0.093       0.000         0.098       0.000       1.138
+fs_cold            0.000       0.000         0.000       0.000       0.960
+ss_cold_res_low    1.085       0.402         1.219       0.572       2.937
+ff_hot_low         0.001       0.001         0.001       0.001       0.001
+=================  ==========  ============  ==========  ==========  ==========
+
+Over the ten samples of the start-up bench the peaks after the ramp and
+after 100 us reach 1.369 % and 1.308 % (ff_hot). The power-down current is
+the leakage of the mirror units with VSG of zero, largest when hot.
+
+In power-down a switch in the buffer (XDS) parks its first stage on VC, and
+VC shares its charge with the Miller plates, so after a short power-down VC
+starts some 0.3 V low (Design notes, Buffer). The kick's overshoot on waking then brings
+VC up, as after a long power-down, instead of lifting it over its value.
+After 1 us of power-down VREF peaks at most 4.1 % over its value, against
+12.6 % to 19.7 % before the first stage was parked (wake bench of commit
+2bb5898, core extracted, other blocks as schematics), and the wake-up after
+1 us is shorter than after 1 ms at five of the seven corners.
 
 Output buffer load limits
 -------------------------
 
 The load bench measures the phase margin of the broken loop at 1, 5, 10 and
-20 pF with 1 MOhm, 10 MOhm and an open output, at 30 to 70 pF with 1 MOhm,
-and at 300 kOhm down to 100 kOhm with 20 pF. Over the rated load (up to 20 pF with 1 MOhm or more) the
-worst phase margin is 64.5 degrees (ss_cold_res_low at 20 pF and 1 MOhm).
+20 pF with 1 MOhm, 10 MOhm and an open output, at 30 to 150 pF with 1 MOhm,
+and at 300 kOhm down to 50 kOhm with 20 pF. Over the rated load (up to 20 pF
+with 1 MOhm or more) the margin is least at 20 pF and 1 MOhm at every
+corner, 74.38 degrees at worst (ss_cold_res_low).
 
-=================  ===============  ==========================  ===========================
-Corner             Margin at 20 pF  Largest load for 55 deg     Least resistance for 55 deg
-                   and 1 MOhm       at 1 MOhm (pF)              at 20 pF (kOhm)
-                   (deg)
-=================  ===============  ==========================  ===========================
-tt                 72.7             42.1                        168
-ss_cold            76.5             49.5                        194
-ff_hot             67.5             34.6                        156
-sf_cold            73.9             44.2                        178
-fs_cold            72.1             41.7                        194
-ss_cold_res_low    64.5             30.6                        270
-ff_hot_low         81.0             59.0                        118
-=================  ===============  ==========================  ===========================
+=================  ==========  ==========  ==========  ===============  ================
+Corner             Margin at   Margin at   Margin at   Largest load     Least resistance
+                   20 pF and   30 pF and   300 kOhm    for 55 deg at    for 55 deg at
+                   1 MOhm      1 MOhm      and 20 pF   1 MOhm (pF)      20 pF (kOhm)
+                   (deg)       (deg)       (deg)
+=================  ==========  ==========  ==========  ===============  ================
+tt                 79.69       71.80       74.77       64.8             121.4
+ss_cold            82.39       75.22       75.76       77.3             148.5
+ff_hot             75.69       67.39       72.09       53.3             102.1
+sf_cold            80.65       72.97       75.21       68.5             132.7
+fs_cold            79.57       72.09       73.83       67.0             141.3
+ss_cold_res_low    74.38       66.60       68.50       52.1             156.8
+ff_hot_low         85.27       77.39       81.21       82.4             100.0
+=================  ==========  ==========  ==========  ===============  ================
 
 At every corner the buffer keeps 55 degrees up to 30 pF at 1 MOhm and down to
-300 kOhm at 20 pF. Under about 120 kOhm the output stage's source of 18 pb
-units cannot carry 0.55 V and the loop gain stays below one.
+300 kOhm at 20 pF, the datasheet's largest load capacitance and least load
+resistance. The output stage's source of 18 pb units cannot carry 0.55 V
+into 100 kOhm at ss_cold, fs_cold and ss_cold_res_low, into 70 kOhm at tt,
+sf_cold and ff_hot_low, and into 50 kOhm at ff_hot, and there the loop gain
+stays below one. At ff_hot_low the margin is still 58.5 degrees at 100 kOhm,
+so its least resistance is the last load with a loop.
 
 Trim and test
 -------------
@@ -456,8 +509,8 @@ the supply and EN) and of the test pin row (100 us after a select). The trim sea
    gives the PMOS threshold and gain factor of this part at 27 C.
 3. For every code 0 to 15, VP and its overdrive Vov follow from the fit, and
    the PMOS slope is dVth/dT + kappa Vov / (2 T) at 32.5 C, with the fixed
-   coefficients dVth/dT = -1.632 mV/K and kappa = 1.616.
-4. The output slope is the divider's weights on the NMOS slope (0.922 mV/K,
+   coefficients dVth/dT = -1.6325 mV/K and kappa = 1.6145.
+4. The output slope is the divider's weights on the NMOS slope (0.926 mV/K,
    fixed) and on the PMOS slope, over VREF.
 5. The code whose slope is nearest zero is written.
 
@@ -468,21 +521,22 @@ picks, against the best of all 16 codes from a temperature sweep of each:
 Corner             Code  Best  TC at code      TC at best      Codes over 10
                                 (ppm/C)         (ppm/C)         mismatch samples
 =================  ====  ====  ==============  ==============  ===================
-tt                 6     6     6.02            6.02            5 to 6
-ss_cold            7     6     7.39            5.41            6 to 8
-ff_hot             4     5     13.17           8.35            4 to 5
-sf_cold            5     6     9.49            5.56            4 to 6
-fs_cold            6     7     9.99            3.92            6 to 7
-ss_cold_res_low    5     4     14.85           5.83            5 to 6
-ff_hot_low         6     8     23.49           3.32            5 to 7
+tt                 5     5     7.68            7.68            5 to 6
+ss_cold            7     6     9.78            3.55            6 to 8
+ff_hot             4     4     10.98           10.98           4 to 5
+sf_cold            5     5     7.14            7.14            4 to 6
+fs_cold            6     5     10.46           8.92            6 to 7
+ss_cold_res_low    5     4     17.20           7.73            5 to 6
+ff_hot_low         6     8     19.38           5.23            5 to 7
 =================  ====  ====  ==============  ==============  ===================
 
 The TC figures are at each corner's own supply from the trim bench. The
-procedure's code costs at most 20.2 ppm/C against the best code, at
-ff_hot_low, where the predicted untrimmed slope is 24.0 ppm/C against 0.1
+procedure's code costs at most 14.15 ppm/C against the best code, at
+ff_hot_low, where the predicted untrimmed slope is 26.2 ppm/C against 3.9
 simulated. The prediction misses most at the two crossings of process and
-resistor sheet (at ss_cold_res_low by -18.5 ppm/C). The two-point procedure
-below removes most of that excess.
+resistor sheet (by +22.3 ppm/C at ff_hot_low and -18.9 ppm/C at
+ss_cold_res_low). The two-point procedure below picks the best code at every
+sample of both crossings, though not at fs_cold.
 
 Two-point procedure. Where the tester offers a second insertion at 85 C,
 the code can be picked from measured slopes instead. EN is held high, the
@@ -506,7 +560,7 @@ The search (``model.pick_code_two_point``):
    over its VREF at 27 C.
 2. Chords and the model's curvature are taken as lines in the square root of
    the PMOS units, which gives them for every code 0 to 15. The curvature is
-   fixed at 0.194 ppm/C^2 at code 0 and 0.116 ppm/C^2 at code 15.
+   fixed at 0.198 ppm/C^2 at code 0 and 0.116 ppm/C^2 at code 15.
 3. The slope at 32.5 C is the chord less 47 C times the curvature, because
    the chord of a parabola from 27 C to 85 C is its slope at 56 C.
 4. The code whose parabola has the least box TC over -20 C to 85 C is
@@ -514,36 +568,45 @@ The search (``model.pick_code_two_point``):
 
 A difference of 32 uV between the two insertions' readings of one code moves
 its chord by 1 ppm/C, so the tester must repeat VREF to well under that
-between insertions. The part's own output noise is 84 uVrms at most from
+between insertions. The part's own output noise is 85 uVrms at most from
 10 Hz to 100 kHz. No run includes tester error.
 
 Per part, the box TC at the worst of 1.6, 1.8 and 1.98 V after each
 procedure, over three mismatch samples a corner (the codes and TC of the
 best code are judged the same way):
 
-=================  ==============  ==============  ==============  ==============
-Corner             One-point       Two-point       Best code       Two-point
-                   (ppm/C)         (ppm/C)         (ppm/C)         codes
-=================  ==============  ==============  ==============  ==============
-tt                 9.3 to 14.9     7.2 to 9.7      7.2 to 9.7      5 to 6
-ss_cold            8.7 to 14.8     5.0 to 8.7      5.0 to 8.7      6
-ff_hot             14.2 to 19.1    9.7 to 14.2     9.2 to 9.9      4 to 5
-sf_cold            7.6 to 25.5     7.6 to 11.9     7.6 to 8.6      5 to 6
-fs_cold            7.1 to 9.9      7.1 to 9.9      7.1 to 8.8      6
-ss_cold_res_low    16.3 to 21.5    8.1 to 11.2     8.1 to 10.8     3 to 4
-ff_hot_low         20.5 to 36.7    9.2 to 13.4     9.2 to 10.3     7 to 8
-=================  ==============  ==============  ==============  ==============
+=================  ==============  ==============  ==============  ================
+Corner             Two-point       Best code       Two-point       One-point,
+                   (ppm/C)         (ppm/C)         codes           b1b54cf (ppm/C)
+=================  ==============  ==============  ==============  ================
+tt                 6.8 to 8.0      6.8 to 8.0      5 to 6          9.3 to 14.9
+ss_cold            6.7 to 10.5     6.7 to 7.8      6 to 7          8.7 to 14.8
+ff_hot             8.0 to 12.1     8.0 to 12.1     4 to 5          14.2 to 19.1
+sf_cold            6.2 to 9.2      6.2 to 9.2      5 to 6          7.6 to 25.5
+fs_cold            13.8 to 25.8    7.6 to 12.7     3 to 5          7.1 to 9.9
+ss_cold_res_low    7.5 to 8.5      7.5 to 8.5      3 to 4          16.3 to 21.5
+ff_hot_low         8.9 to 11.2     8.9 to 11.2     7 to 8          20.5 to 36.7
+=================  ==============  ==============  ==============  ================
 
-The two-point code lands one step off the best at three of the 21 samples
-(up to 4.98 ppm/C over it, at ff_hot), against the project's 2 ppm/C, so
-that row stays open. The spread of the two-point code over many parts would
-come from the model, and has not been run.
+The one-point column comes from an older run, ``signoff sim
+signoff/algebraicref.toml two_point`` of commit b1b54cf, which also ran the
+one-point procedure on each sample. It has the circuits of d8cc192, with the
+core extracted and the other blocks as schematics, before the buffer and the
+bias string changed, and the run of 1ec917c does not repeat it. The fixed
+seeds also fall differently on the split devices of the drawn blocks, so that
+column compares corners, not parts.
+
+The two-point code misses the best code at five of the 21 samples, by one
+step at samples 1 and 3 of ss_cold and of fs_cold and by two steps at
+fs_cold sample 2, where it costs 15.42 ppm/C against the project's 2 ppm/C,
+so that row stays open. The spread of the two-point code over many parts
+would come from the model, and has not been run.
 
 Selecting a node moves VREF. The pin's 10 pF shares its charge with VN or
 VP, the diode recovers on its own current and VC follows through the
 divider. With the pin left at VSS or at VDD before a select, VREF moves by
-up to 61 mV (ff_hot_low) to 99 mV (ss_cold_res_low) and is back within
-0.1 % after 32 us to 47 us (``mux_disturb`` bench, every corner). The
+up to 60 mV (ff_hot_low) to 99 mV (ss_cold_res_low) and is back within
+0.1 % after 32 us to 48 us (``mux_disturb`` bench, every corner). The
 readings above are taken 100 us after a select, so they are not disturbed,
 but VREF is not a reference while TSEL changes. With TSEL at 00 the pin
 reaches neither VN nor VP at any level, because each side of their gates is
@@ -594,28 +657,49 @@ Corner             Error at    Error at       Slope error  Noise      Noise
                                and other                   (uVrms)    (uVrms)
                                supply (%)
 =================  ==========  =============  ===========  =========  =========
-tt                 0.016       0.018          0.84         78.7       78.0
-ss_cold            0.018       0.043          1.54         73.9       71.4
-ff_hot             0.012       0.077          0.44         84.0       83.5
-sf_cold            0.021       0.094          0.63         73.5       73.4
-fs_cold            0.039       0.038          1.62         73.8       73.1
-ss_cold_res_low    0.020       0.061          1.99         76.9       74.2
-ff_hot_low         0.020       0.041          0.54         81.2       80.3
+tt                 0.016       0.018          0.52         81.1       79.8
+ss_cold            0.018       0.043          1.18         76.3       73.3
+ff_hot             0.010       0.077          0.34         86.4       85.3
+sf_cold            0.021       0.095          0.43         75.9       75.0
+fs_cold            0.015       0.028          1.08         76.4       75.1
+ss_cold_res_low    0.019       0.062          1.63         79.4       76.1
+ff_hot_low         0.018       0.041          0.43         83.6       82.2
 =================  ==========  =============  ===========  =========  =========
 
 The model's mismatch terms of the untrimmed output at tt, one sigma, are
-2.72 mV from the bias current (2.7 % sigma), 1.00 mV from the buffer
-offset, 0.94 mV and 0.73 mV from the PMOS and NMOS diodes, 0.32 mV and
-0.10 mV from the NMOS and PMOS mirror legs and 0.26 mV from the divider,
-3.16 mV in all against 2.78 mV over the 30 samples of the op bench. VREF
-moves 0.22 V and 0.25 V per volt of the NMOS and PMOS thresholds and 102 mV
+2.21 mV from the bias current (2.15 % sigma), 1.11 mV from the buffer
+offset, 1.09 mV and 0.62 mV from the PMOS and NMOS diodes, 0.26 mV and
+0.08 mV from the NMOS and PMOS mirror legs and 0.26 mV from the divider,
+2.79 mV in all against 3.71 mV over the 30 samples of the op bench. VREF
+moves 0.22 V and 0.25 V per volt of the NMOS and PMOS thresholds and 103 mV
 per e-fold of bias current at tt.
 
 Layout
 ------
 
-The core is drawn in 32,603 um^2 with 2.13 pF of wiring. The bias
-generator, buffer, test mux and control logic are not drawn into the macro
-yet.
+The four analog blocks are drawn, and each passes DRC and LVS in its own
+signoff configuration. The areas and wiring capacitance below come from the
+run of each configuration at commit 405bc2f, whose extracted netlists are
+those that the run of 1ec917c simulates.
+
+==========  ===========  ===========
+Block       Area (um^2)  Wiring (pF)
+==========  ===========  ===========
+ztc_core    32,603       2.13
+bias_gen    10,668       1.20
+ota         13,910       1.54
+test_mux    1,191        0.14
+==========  ===========  ===========
+
+The control logic is routed on its own (Control logic) and simulated from
+its typed-out netlist. The control logic and the four blocks are not yet
+assembled into the macro, which has no layout, LEF or blackbox view yet.
+Each picture is drawn by ``make layout-png`` from the GDS of ``make layout``.
 
 .. image:: ztc_core_layout.png
+
+.. image:: bias_gen_layout.png
+
+.. image:: ota_layout.png
+
+.. image:: test_mux_layout.png

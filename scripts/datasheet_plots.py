@@ -48,18 +48,22 @@ def netlist_of(folder):
         lines = path.read_text().splitlines()
     except OSError as error:
         raise RecordError(f"cannot read {path}: {error.strerror}") from None
-    extracted, seen = [], []
+    by_tool, seen = {}, []
     for line in lines:
         match = CELL_LINE.match(line)
         if match:
             seen.append(match.group(1))
             if match.group(2):
-                extracted.append(f"{match.group(1)} extracted by {match.group(2)}")
+                by_tool.setdefault(match.group(2), []).append(match.group(1))
     if not seen:
         raise RecordError(f"{path} names none of the cells {', '.join(CELLS)}")
-    if not extracted:
+    if not by_tool:
         return "every block from its schematic"
-    return ", ".join(extracted) + ", other blocks from their schematics"
+    groups = []
+    for tool, cells in by_tool.items():
+        names = cells[0] if len(cells) == 1 else ", ".join(cells[:-1]) + " and " + cells[-1]
+        groups.append(f"{names} extracted by {tool}")
+    return ", ".join(groups) + ", other blocks from their schematics"
 
 
 def wrdata(path, vectors, complex_values=False):

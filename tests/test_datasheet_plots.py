@@ -163,3 +163,11 @@ def test_corners_come_from_the_configuration():
     corners = datasheet_plots.corners_of(ROOT / "signoff" / "algebraicref.toml")
     assert corners[:5] == ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_cold"]
     assert set(corners[5:]) == {"ss_cold_res_low", "ff_hot_low"}
+
+
+def test_blocks_extracted_by_one_tool_are_named_once(tmp_path):
+    (tmp_path / "cells.spice").write_text(
+        "* bias_gen, extracted by Magic\n* ztc_core, extracted by Magic\n* ota, extracted by Magic\n"
+        "* test_mux, extracted by Magic\n* ctrl\n")
+    assert datasheet_plots.netlist_of(tmp_path) == (
+        "bias_gen, ztc_core, ota and test_mux extracted by Magic, other blocks from their schematics")

@@ -19,44 +19,45 @@ AlgebraicRef is an all-MOS 0.55 V voltage reference IP on SKY130 for a wearable 
 
 ## Results
 
-The figures below come from a whole `signoff run signoff/algebraicref.toml` of commit d8cc192, with the core (ztc_core) extracted from its layout and the other blocks as schematics, at the five corners of the specification and two crossings (ss_cold_res_low: ss, 1.6 V, -20 C, res and cap low; ff_hot_low: ff, 1.6 V, 85 C, res and cap high). Rows whose figure is a DC value are the same on the schematic. The verdict of that run is SIGNOFF OPEN: the two-point row, which misses by one code at three of 21 samples, is the one row that misses, listed in `signoff/pending` with the blocks not yet drawn. All six planted faults were caught. The datasheet (`doc/datasheet.rst`) is written from the same run.
+The figures below come from a whole `signoff run signoff/algebraicref.toml` of commit 1ec917c, with all four analog blocks (bias_gen, ztc_core, ota and test_mux) extracted from their layouts with their wiring capacitance and the control logic simulated from its routed netlist, at the five corners of the specification and two crossings (ss_cold_res_low: ss, 1.6 V, -20 C, res and cap low; ff_hot_low: ff, 1.6 V, 85 C, res and cap high). The verdict of that run is SIGNOFF OPEN. The two-point row, which misses by one or two codes at five of 21 samples, is the one row that fails, and it is listed in `signoff/pending` with the stretch row of the untrimmed spread at every corner, which misses at both crossings, and the macro, which is not assembled yet. All six planted faults were caught. The datasheet (`doc/datasheet.rst`) is written from the same run.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Temperature coefficient after the one-point trim (box, -20 to 85 C) | at most 150 ppm/C | 23.5 ppm/C | ff_hot_low, 1.6 V | extracted core |
-| Untrimmed output, 3-sigma of 30 mismatch samples | 0.528 to 0.572 V | 0.5456 to 0.5634 V | ss_cold | extracted core |
-| Start-up after a 10 us ramp, to 1% | at most 50 us | 38.7 us | ss_cold, 10 samples a corner | extracted core |
-| PSRR at 10 kHz | at least 26 dB | 38.0 dB | ss_cold | extracted core |
-| Supply current | at most 40 uA | 19.1 uA | tt | extracted core |
-| Test pin error 100 us after select, 85 C | at most 1 mV | 0.024 mV | fs_cold | extracted core |
-| Model against transistors | at most 0.2 % | 0.039 % | fs_cold | model and extracted core |
-| Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uVrms | 83.5 uVrms | ff_hot | extracted core |
-| VREF untrimmed | 0.5445 to 0.5555 V | 0.5502 V | tt | extracted core |
-| VREF untrimmed, every corner and crossing | 0.528 to 0.572 V | 0.5373 to 0.5622 V | ff_hot_low, ss_cold_res_low | extracted core |
-| Buffer phase margin | at least 55 deg | 64.5 deg | ss_cold_res_low | extracted core |
+| Temperature coefficient after the one-point trim (box, -20 to 85 C) | at most 150 ppm/C | 21.7 ppm/C | ss_cold_res_low, 1.98 V | extracted blocks |
+| Untrimmed output, 3-sigma of 30 mismatch samples | 0.528 to 0.572 V | 0.5439 to 0.5671 V | ss_cold | extracted blocks |
+| Start-up after a 10 us ramp, to 1% | at most 50 us | 37.8 us | ss_cold, 10 samples a corner | extracted blocks |
+| PSRR at 10 kHz | at least 26 dB | 35.7 dB | ss_cold | extracted blocks |
+| Supply current | at most 40 uA | 17.5 uA | tt | extracted blocks |
+| Test pin error 100 us after select, 85 C | at most 1 mV | 0.024 mV | fs_cold | extracted blocks |
+| Model against transistors | at most 0.2 % | 0.021 % | sf_cold | model and extracted blocks |
+| Output noise, 10 Hz to 100 kHz (stretch, .noise estimate) | at most 100 uVrms | 85.3 uVrms | ff_hot | extracted blocks |
+| VREF untrimmed | 0.5445 to 0.5555 V | 0.5509 V | tt | extracted blocks |
+| VREF untrimmed, every corner and crossing | 0.528 to 0.572 V | 0.5380 to 0.5629 V | ff_hot_low, ss_cold_res_low | extracted blocks |
+| Buffer phase margin | at least 55 deg | 74.4 deg | ss_cold_res_low | extracted blocks |
 | Control logic bench, 128 words | 0 failures | 0 | once | RTL and routed netlist |
 | Reset test in Icarus | 0 unknown outputs | 0 | once | RTL and routed netlist |
 | Flow slack, slow and fast corners, 5% derate | at least 0 ns | 0.468 ns and 0.172 ns | hold | routed logic |
 | Flow routing and DRC violations | 0 | 0 | once | routed logic |
-| Power-down current (project row) | at most 1 uA, 0.1 uA at tt | 73 nA; 0.87 nA at tt | ff_hot | extracted core |
-| Wake-up from EN after 100 us of power-down (project row) | at most 50 us | 34.1 us | ff_hot_low, 10 samples a corner | extracted core |
-| Wake-up after 1 ms and after 1 us of power-down (project rows) | at most 50 us | 34.3 us and 31.9 us | ff_hot_low | extracted core |
-| Start-up with EN rising in the supply ramp (project row) | at most 50 us | 40.1 us | ff_hot_low | extracted core |
-| Start-up at the crossings (project row) | at most 50 us | 41.1 us | ff_hot_low, 10 samples | extracted core |
-| VREF back within 0.1 % after a change of TSEL (project row) | at most 100 us | 47.3 us | ff_hot_low | extracted core |
-| Line regulation, 1.6 to 1.98 V at 27 C (project row, tightened from 1 %/V) | at most 0.63 %/V | 0.52 %/V | ss_cold_res_low | extracted core |
-| Slope shift with supply at the one-point code (project row) | at most 3 ppm/C | 2.75 ppm/C | fs_cold | extracted core |
-| Two-point code against the best, worst supply (project row) | at most 2 ppm/C | 4.98 ppm/C, unmet | ff_hot, 3 samples a corner | extracted core |
-| Trim code over 10 mismatch samples (project row) | 1 to 14 | 4 to 8 | ff_hot, ss_cold | extracted core |
-| Trim prediction excess (project row) | at most 30 ppm/C | 20.2 ppm/C | ff_hot_low | extracted core |
-| Model at codes 0 and 15 and the other supply (project row) | at most 0.2 % | 0.094 % | sf_cold | model and extracted core |
-| Model slope against transistors (project row) | at most 7.5 ppm/C | 1.99 ppm/C | ss_cold_res_low | model and extracted core |
-| Trim weights in place (project row) | at most 1 % | 0.000 % | every corner | extracted core |
-| Model's own trim excess (project row) | at most 30 ppm/C | 20.4 ppm/C | ff_hot_low | model |
-| Model noise against .noise (project row) | at most 20 % | 3.7 % | ss_cold_res_low | model and extracted core |
-| Buffer phase margin over the rated load, at 30 pF and at 300 kOhm (project rows) | at least 55 deg | 64.5, 55.4 and 57.0 deg | ss_cold_res_low | extracted core |
-| Operating point settled, VREF drift over 10 us (project row) | at most 0.01 mV | 0 mV | every sample | extracted core |
-| Untrimmed 3-sigma, every corner (project stretch row) | 0.528 to 0.572 V | 0.5292 to 0.5709 V | ff_hot_low, ss_cold_res_low | extracted core |
+| Power-down current (project row) | at most 1 uA, 0.1 uA at tt | 68 nA; 0.89 nA at tt | ff_hot | extracted blocks |
+| Wake-up from EN after 100 us of power-down (project row) | at most 50 us | 32.1 us | ff_hot_low, 10 samples a corner | extracted blocks |
+| Wake-up after 1 ms and after 1 us of power-down (project rows) | at most 50 us | 32.9 us and 22.1 us | ff_hot_low, ff_hot | extracted blocks |
+| VREF peak over its final value after 1 us of power-down (project row) | at most 5 % | 4.1 % | ff_hot | extracted blocks |
+| Start-up with EN rising in the supply ramp (project row) | at most 50 us | 40.1 us | ff_hot_low | extracted blocks |
+| Start-up at the crossings (project row) | at most 50 us | 40.3 us | ff_hot_low, 10 samples | extracted blocks |
+| VREF back within 0.1 % after a change of TSEL (project row) | at most 100 us | 47.7 us | ff_hot_low | extracted blocks |
+| Line regulation, 1.6 to 1.98 V at 27 C (project row, tightened from 1 %/V) | at most 0.63 %/V | 0.53 %/V | ss_cold_res_low | extracted blocks |
+| Slope shift with supply at the one-point code (project row) | at most 3 ppm/C | 2.22 ppm/C | ss_cold | extracted blocks |
+| Two-point code against the best, worst supply (project row) | at most 2 ppm/C | 15.42 ppm/C, unmet | fs_cold, 3 samples a corner | extracted blocks |
+| Trim code over 10 mismatch samples (project row) | 1 to 14 | 4 to 8 | ff_hot, ss_cold | extracted blocks |
+| Trim prediction excess (project row) | at most 30 ppm/C | 14.15 ppm/C | ff_hot_low | extracted blocks |
+| Model at codes 0 and 15 and the other supply (project row) | at most 0.2 % | 0.095 % | sf_cold | model and extracted blocks |
+| Model slope against transistors (project row) | at most 7.5 ppm/C | 1.63 ppm/C | ss_cold_res_low | model and extracted blocks |
+| Trim weights in place (project row) | at most 1 % | 0.000 % | every corner | extracted blocks |
+| Model's own trim excess (project row) | at most 30 ppm/C | 14.9 ppm/C | ff_hot_low | model |
+| Model noise against .noise (project row) | at most 20 % | 4.3 % | ss_cold_res_low | model and extracted blocks |
+| Buffer phase margin over the rated load, at 30 pF and at 300 kOhm (project rows) | at least 55 deg | 74.4, 66.6 and 68.5 deg | ss_cold_res_low | extracted blocks |
+| Operating point settled, VREF drift over 10 us (project row) | at most 0.01 mV | 0 mV | every sample | extracted blocks |
+| Untrimmed 3-sigma, every corner (project stretch row) | 0.528 to 0.572 V | 0.5274 to 0.5747 V, unmet | ff_hot_low, ss_cold_res_low | extracted blocks |
 
 Every analog block is drawn, and each passes DRC, LVS and its own row on its extracted layout at the five corners (`signoff run` of each block's configuration at commit 405bc2f, SIGNOFF PASS for all four):
 
