@@ -88,9 +88,9 @@ budget: ctrl
 	$(SIGNOFF) sim signoff/algebraicref.toml budget --corner ss_cold --schematic --samples 30 --out build/budget
 	$(PYTHON) scripts/mismatch_budget.py build/budget/spec/budget/ss_cold_sample_*
 
-# wake-up after power-downs of 10 ns to 1 us at the slowest corners and tt (doc/design_notes.rst)
+# wake-up and peak after power-downs of 10 ns to 30 us at the slowest corners, tt and ff_hot (doc/design_notes.rst)
 en-pulse: ctrl layout
-	@for corner in sf_cold ss_cold tt; do \
+	@for corner in sf_cold ss_cold tt ff_hot; do \
 	  $(SIGNOFF) sim signoff/algebraicref.toml en_pulse --corner $$corner --samples 0 --out build/en_pulse/$$corner || exit 1; \
 	done
 	$(PYTHON) scripts/en_pulse_table.py build/en_pulse/*/spec/en_pulse/*

@@ -1,4 +1,4 @@
-AlgebraicRef wake-up after power-downs of 10 ns to 1 us
+AlgebraicRef wake-up after power-downs of 10 ns to 30 us
 .include ../ip/algebraicref.spice
 
 .param low=1u
@@ -29,13 +29,14 @@ XDUT vdd 0 vref en trim3 trim2 trim1 trim0 tsel1 tsel0 tpin algebraicref
 .control
 set num_threads=1
 save v(vref) v(en)
-foreach width 10n 20n 50n 100n 200n 500n 1u
+foreach width 10n 20n 50n 100n 200n 500n 1u 3u 10u 30u
   alterparam low=$width
   reset
-  tran 5n 125u 0 0.5u
+  * steps of at most 0.1 us resolve a 0.3 us spike of vref
+  tran 5n 125u 0 0.1u
   wrdata en_pulse_{$width}.txt v(vref) v(en)
   destroy all
 end
-echo "records = 7"
+echo "records = 10"
 .endc
 .end

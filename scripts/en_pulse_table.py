@@ -1,4 +1,4 @@
-"""Wake-up after each power-down of the en_pulse deck, one line a corner and width.
+"""Wake-up and peak after each power-down of the en_pulse deck, one line a corner and width.
 
 Usage: python3 scripts/en_pulse_table.py RUN_DIR [RUN_DIR ...], each a run folder of the en_pulse
 bench (build/en_pulse/CORNER/spec/en_pulse/CORNER after `make en-pulse`).
@@ -31,7 +31,7 @@ def widths(run_dir):
 def main(run_dirs):
     if not run_dirs:
         raise SystemExit(__doc__)
-    print(f"{'run':<12} {'EN low (ns)':>11} {'woke':>5} {'wake-up to 1 % (us)':>20}")
+    print(f"{'run':<12} {'EN low (ns)':>11} {'woke':>5} {'wake-up to 1 % (us)':>20} {'peak (%)':>9}")
     for run_dir in run_dirs:
         for width, path in widths(run_dir):
             times, (vref, en) = measure.read_wrdata(path)
@@ -39,7 +39,7 @@ def main(run_dirs):
             if not figures["started"]:
                 raise ValueError(f"{path}: the part was not settled before EN fell")
             print(f"{Path(run_dir).name:<12} {width * 1e9:11.0f} {figures['pulse_started']:5d} "
-                  f"{figures['pulse_us']:20.2f}")
+                  f"{figures['pulse_us']:20.2f} {figures['pulse_peak_pct']:9.2f}")
     return 0
 
 

@@ -30,6 +30,19 @@ def test_table_gives_the_wake_up(tmp_path, capsys):
     line = capsys.readouterr().out.splitlines()[-1].split()
     assert line[1] == "100" and line[2] == "1"
     assert float(line[3]) == pytest.approx(6 * np.log(100), abs=0.1)
+    assert float(line[4]) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_table_gives_the_peak(tmp_path, capsys):
+    write_record(tmp_path / "en_pulse_3u.txt", 3e-6, 2e-6)
+    path = tmp_path / "en_pulse_3u.txt"
+    rows = np.loadtxt(path)
+    rows[:, 1] += np.where(np.abs(rows[:, 0] - 60e-6) < 0.2e-6, 0.55 * 0.06, 0.0)
+    np.savetxt(path, rows)
+    en_pulse_table.main([str(tmp_path)])
+    line = capsys.readouterr().out.splitlines()[-1].split()
+    assert line[1] == "3000"
+    assert float(line[4]) == pytest.approx(6.0, abs=0.1)
 
 
 def test_garbled_name_and_empty_folder_fail(tmp_path):
