@@ -393,12 +393,12 @@ TRIM and TSEL may change while EN is low. When EN rises the start-up runs
 again, and VREF returns within 1 % of its value before the power-down. EN
 must stay low for at least 1 us.
 
-Shorter pulses of 10 ns to 500 ns woke the part within 33.1 us at sf_cold,
-ss_cold and tt in an older run of ``make en-pulse`` outside CI (core
-extracted, other blocks as schematics, with the test mux of a72c319, which
-takes no part in the wake-up). That run predates the parking of the
-buffer's first stage and the present bias string, and it has not been
-repeated on the drawn blocks.
+Power-downs of 10 ns to 30 us all woke the part, within 32.5 us, at tt,
+ss_cold, sf_cold and ff_hot in a run of ``make en-pulse`` outside CI
+(commit 7b8fa8c, extracted blocks, no mismatch). From 1 us up VREF peaks at
+most 4.1 % over its value (3.3 % after 3 us, 2.6 % after 10 us, ff_hot).
+Shorter EN-low pulses, which the datasheet does not allow, let it peak up to
+18.3 % (10 ns to 200 ns).
 
 Start-up and wake-up times count to 1 % of the final value, or of the value
 before the power-down. The start-up and the wake-up after 100 us come from

@@ -451,19 +451,22 @@ well inside the shortest power-down that the datasheet allows (EN low for
 ss_cold in a plain ngspice transient of the schematic blocks (before the
 benches existed), and by the card arithmetic about a third slower at
 sf_cold, whose standard-vth pfet is the slowest. ``make en-pulse`` runs
-power-downs of 10 ns to 1 us outside CI, from the operating point at full
-supply. In its run on the schematic blocks and the extracted core (test
-mux of a72c319, with tees on the pfet side only, which takes no part in
-the wake-up) every width woke, so the wake-up does not depend on XDPB finishing.
+power-downs of 10 ns to 30 us outside CI, from the operating point at full
+supply, at 0.1 us steps. In its run on commit 7b8fa8c (every block
+extracted) every width woke, and from 1 us up the peak stays inside the
+5 % of the rows. EN-low pulses of 10 ns to 200 ns, shorter than the
+datasheet allows, still let VREF peak 2.7 to 18.3 % over its value, because
+ng and hold are already reset while stage1 and VC have not yet moved.
 
-============  =========================================================
-Corner        Wake-up to 1 % after EN low for 10, 20, 50, 100, 200,
-              500 and 1000 ns (us)
-============  =========================================================
-sf_cold       24.1, 25.7, 26.4, 26.8, 27.1, 27.2, 26.8
-ss_cold       31.7, 32.1, 32.4, 32.9, 33.1, 33.0, 32.7
-tt            27.7, 27.8, 28.1, 28.2, 28.3, 28.2, 27.8
-============  =========================================================
+============  ===================================  ===================================
+Corner        Wake-up to 1 % (us), EN low for       Peak over the value before (%),
+              10 ns, 100 ns, 1, 3, 10, 30 us        same widths
+============  ===================================  ===================================
+tt            28.2, 27.0, 21.6, 18.0, 13.5, 18.3   16.2, 8.8, 1.75, 1.05, 0.31, 0.00
+ss_cold       32.3, 31.2, 13.5, 15.6, 19.7, 25.1   14.5, 12.1, 0.73, 0.38, 0.07, 0.00
+sf_cold       24.9, 25.3, 19.5, 12.4, 15.4, 19.5   13.1, 5.8, 1.13, 0.64, 0.18, 0.00
+ff_hot        24.9, 24.3, 22.1, 21.7, 21.8, 21.2   18.3, 11.0, 4.06, 3.32, 2.62, 1.74
+============  ===================================  ===================================
 
 When running, the switches' leakage reaches pb, ng, hold and VREF. The
 budget is 0.05 % of VREF at ff_hot (0.27 mV). The op bench's deck of
