@@ -391,3 +391,12 @@ The buffer's load sweep ended before its 55 degree crossing
     over 55 degrees up to the sweep's last load, 70 pF at 1 MOhm, so the
     loads bench gave no figure there (run of commit 2d82a3c). The sweep now
     runs to 150 pF and down to 50 kOhm.
+
+EN-low pulses under 1 us still overshoot
+    With stage1 parked on VC, power-downs of 1 us to 30 us peak at most
+    4.1 %, but EN-low pulses of 10 ns to 200 ns, shorter than the datasheet
+    allows, let VREF peak 2.7 to 18.3 % over its value (``make en-pulse`` of
+    commit 7b8fa8c at tt, ss_cold, sf_cold and ff_hot). Such a pulse resets
+    ng and hold within nanoseconds, so the kick fires, while stage1 and VC
+    have not had time to move. Not mended: the datasheet keeps EN low for
+    at least 1 us, and a filter on EN in the control logic would be the fix.
