@@ -217,6 +217,29 @@ In the same budget run the bias current's sigma is 3.4 %. Its largest shares are
 multiplier, whose ratio error reaches V0 at about its own size, and NB
 against N1.
 
+Drawing the bias generator splits its wide devices into fingers and its
+resistor string into segments, and must not raise the bias share. The same
+budget with 100 samples at ss_cold on the schematics gives the same split
+before and after (``signoff sim ... budget --schematic --samples 100`` on
+17cf4bb, the previous head, and on 7b8fa8c, whose netlists are drawn):
+
+=================  ==========  ==========
+Contributor        17cf4bb     7b8fa8c
+                   (mV)        (mV)
+=================  ==========  ==========
+Bias current       2.75        2.76
+Mirror units       0.76        0.73
+Diodes             1.29        1.12
+Divider            0.23        0.25
+Buffer offset      1.28        1.23
+Root sum           3.39        3.31
+VREF               3.50        3.42
+=================  ==========  ==========
+
+With 30 samples the two gave a bias share of 2.51 and 3.04 mV, which is
+the sampling spread of 30 samples when other devices draw other values for
+the same seeds.
+
 Supply rejection
 ----------------
 
