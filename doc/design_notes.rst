@@ -220,7 +220,7 @@ against N1.
 Drawing the bias generator splits its wide devices into fingers and its
 resistor string into segments, and must not raise the bias share. The same
 budget with 100 samples at ss_cold on the schematics gives the same split
-before and after (``signoff sim ... budget --schematic --samples 100`` on
+before and after (``signoff sim ... budget --schematic --samples 100``, the deck reading both NB copies, on
 17cf4bb, the previous head, and on 7b8fa8c, whose netlists are drawn):
 
 =================  ==========  ==========
