@@ -420,8 +420,8 @@ ff_hot_low         64.8         39.7 to 40.3  31.5 to 32.1  32.9        20.1    
 =================  ===========  ============  ============  ==========  ==========  ============
 
 The highest VREF over its final value, or over its value before the
-power-down, in percent, from the runs without mismatch that the peak rows
-judge (at most 5 % each):
+power-down, in percent, from the runs without mismatch (each peak row allows
+at most 5 %):
 
 =================  ==========  ============  ==========  ==========  ==========
 Corner             After the   After 100 us  EN in the   After 1 ms  After 1 us
@@ -436,8 +436,10 @@ ss_cold_res_low    1.085       0.402         1.219       0.572       2.937
 ff_hot_low         0.001       0.001         0.001       0.001       0.001
 =================  ==========  ============  ==========  ==========  ==========
 
-Over the ten samples of the start-up bench the peaks after the ramp and
-after 100 us reach 1.369 % and 1.308 % (ff_hot). The power-down current is
+The rows of the peaks after the ramp and after 100 us are judged on the ten
+mismatch samples of the start-up bench at every corner, where they reach
+1.369 % and 1.308 % (ff_hot), the other three on the wake bench's run
+without mismatch. The power-down current is
 the leakage of the mirror units with VSG of zero, largest when hot.
 
 In power-down a switch in the buffer (XDS) parks its first stage on VC, and
