@@ -851,6 +851,41 @@ CPU-minutes); the models configuration extracts three more blocks once
 (0.3). That brings the allocation to 77.8 CPU-minutes, which two cores run
 in about 40 minutes.
 
+That estimate timed the new step on schematic blocks and missed how much
+the extracted blocks slow every simulation of the whole reference. A
+clean-clone CI of commit 2f83998, with every block drawn, took 19 min 11 s
+and 103.4 + 4.5 = 107.9 CPU-minutes on this machine, against 11 min 23 s and
+65.0 + 3.3 = 68.4 for the previous head 17cf4bb, run just before it. The
+summed run spans rose from 62.1 to 97.1 minutes:
+
+===================  =============  =============  ========
+Bench                17cf4bb        2f83998        Change
+                     runs, minutes  runs, minutes
+===================  =============  =============  ========
+startup              70, 4.5        77, 18.0       +13.5
+model                7, 11.7        7, 19.6        +7.9
+wake                 7, 1.1         7, 4.8         +3.7
+op                   217, 5.5       217, 7.3       +1.8
+tc                   21, 7.3        21, 8.7        +1.4
+two_point            21, 9.2        21, 10.5       +1.3
+trim                 7, 7.0         7, 8.2         +1.2
+code                 70, 3.2        70, 4.2        +1.0
+loads                7, 1.4         7, 2.1         +0.7
+the rest             .              .              +2.6
+faults               93 s           262 s          +2.8
+===================  =============  =============  ========
+
+The start-up and wake-up benches run three to four times longer, from the
+0.1 us step and the extracted blocks together, and every other simulation
+of the whole reference 20 to 70 % longer. Seven of the 77 start-up runs
+were the runs without mismatch that the two start-up peak rows asked for;
+those rows are now judged on the ten mismatch samples that the other
+start-up rows already run, which is stricter and saves the seven runs. No
+row, corner or sample count was cut. The allocation is set to the measured
+figure, 108 CPU-minutes, about 54 minutes of simulation on two cores, inside
+the 120 minutes that such a machine allows but over the 60 % of a64a533
+that CI was held to before (64.3 minutes on this machine).
+
 Measured one after the other on a quiet machine with 8 cores, each a clean
 clone with an empty HOME, on the day of the supply rejection:
 
