@@ -852,39 +852,49 @@ CPU-minutes); the models configuration extracts three more blocks once
 in about 40 minutes.
 
 That estimate timed the new step on schematic blocks and missed how much
-the extracted blocks slow every simulation of the whole reference. A
-clean-clone CI of commit 2f83998, with every block drawn, took 19 min 11 s
-and 103.4 + 4.5 = 107.9 CPU-minutes on this machine, against 11 min 23 s and
-65.0 + 3.3 = 68.4 for the previous head 17cf4bb, run just before it. The
-summed run spans rose from 62.1 to 97.1 minutes:
+the extracted blocks slow every simulation of the whole reference. Clean-clone
+CI runs on this machine, one after the other, each with an empty HOME:
 
-===================  =============  =============  ========
-Bench                17cf4bb        2f83998        Change
-                     runs, minutes  runs, minutes
-===================  =============  =============  ========
-startup              70, 4.5        77, 18.0       +13.5
-model                7, 11.7        7, 19.6        +7.9
-wake                 7, 1.1         7, 4.8         +3.7
-op                   217, 5.5       217, 7.3       +1.8
-tc                   21, 7.3        21, 8.7        +1.4
-two_point            21, 9.2        21, 10.5       +1.3
-trim                 7, 7.0         7, 8.2         +1.2
-code                 70, 3.2        70, 4.2        +1.0
-loads                7, 1.4         7, 2.1         +0.7
-the rest             .              .              +2.6
-faults               93 s           262 s          +2.8
-===================  =============  =============  ========
+=========  ===========  ===============================  ===================
+Commit     Wall time    CPU time (user plus system)      Summed run spans
+=========  ===========  ===============================  ===================
+17cf4bb    11 min 23 s  65.0 + 3.3 = 68.4 minutes        62.1 minutes
+2f83998    19 min 11 s  103.4 + 4.5 = 107.9 minutes      96.9 minutes
+d92d0dc    15 min 47 s  82.6 + 3.7 = 86.4 minutes        76.9 minutes
+=========  ===========  ===============================  ===================
 
-The start-up and wake-up benches run three to four times longer, from the
-0.1 us step and the extracted blocks together, and every other simulation
-of the whole reference 20 to 70 % longer. Seven of the 77 start-up runs
-were the runs without mismatch that the two start-up peak rows asked for;
-those rows are now judged on the ten mismatch samples that the other
-start-up rows already run, which is stricter and saves the seven runs. No
-row, corner or sample count was cut. The allocation is set to the measured
-figure, 108 CPU-minutes, about 54 minutes of simulation on two cores, inside
-the 120 minutes that such a machine allows but over the 60 % of a64a533
-that CI was held to before (64.3 minutes on this machine).
+17cf4bb is the previous head, with the bias generator, buffer and test mux
+as schematics. 2f83998 has every block drawn, and d92d0dc differs from it
+only in judging the two start-up peak rows on the start-up bench's mismatch
+samples instead of seven runs of their own, which saves about 1.6 minutes.
+The two drawn runs differ by a fifth with the same simulations, which is
+the spread of this machine from run to run. By bench (summed run spans, in
+minutes):
+
+===================  =============  =============  =============
+Bench                17cf4bb        2f83998        d92d0dc
+                     (runs)         (runs)         (runs)
+===================  =============  =============  =============
+startup              4.5 (70)       18.0 (77)      11.2 (70)
+model                11.7 (7)       19.6 (7)       15.1 (7)
+two_point            9.2 (21)       10.5 (21)      9.8 (21)
+trim                 7.0 (7)        8.2 (7)        7.2 (7)
+op                   5.5 (217)      7.3 (217)      6.2 (217)
+tc                   7.3 (21)       8.7 (21)       5.6 (21)
+wake                 1.1 (7)        4.8 (7)        4.7 (7)
+code                 3.2 (70)       4.2 (70)       3.6 (70)
+the rest             12.6           15.8           13.5
+===================  =============  =============  =============
+
+The start-up and wake-up benches run two and a half to four times longer,
+from the 0.1 us step and the extracted blocks together, and the other
+simulations of the whole reference up to a third longer. No row, corner or
+sample count was cut. The allocation is set to the higher drawn run, 108
+CPU-minutes, about 54 minutes of simulation on two cores, inside the 120
+minutes that such a machine allows but over the 60 % of a64a533 that CI was
+held to before (64.3 minutes on this machine). The review machine's figure
+of 48.0 CPU-minutes for 94fc018 was not measured here; this machine took
+45.5 for 94fc018 on the day of the supply rejection.
 
 Measured one after the other on a quiet machine with 8 cores, each a clean
 clone with an empty HOME, on the day of the supply rejection:
