@@ -507,7 +507,8 @@ charges it sooner, which is what brings the start-up inside 50 us. After
 1 us it used to start near its value, and VREF peaked 12.6 to 19.7 % over
 it. With stage1 parked on VC in power-down, VC shares its charge with the
 Miller plates and starts some 0.3 V low, so the same overshoot brings it up
-sooner there too (``doc/failures.rst`` keeps the attempts on the kick).
+sooner there too (Design failures, VREF overshoot after a short power-down,
+keeps the attempts on the kick).
 
 The rows are judged on two benches:
 

@@ -561,7 +561,8 @@ the nodes saved. Its findings are D1 to D5.
        buffer's tail cut to four units. Five peak rows of the project's own
        at 5 % on the existing start-up and wake-up transients, stepped at
        0.1 us. Ending the kick early traded the peak for start-up time and
-       was taken back (``doc/failures.rst``).
+       was taken back (Design failures, VREF overshoot after a short
+       power-down).
      - rows ``peak_after_ramp``, ``peak_after_100us``, ``peak_in_ramp``,
        ``peak_after_1ms`` and ``peak_after_1us``; tests of
        ``startup_post.peak_pct``
