@@ -271,12 +271,11 @@ set segment_count [expr {$rt_segments + $rb_segments + 2}]
 set string_master [make_device $segment_device w $segment_w l $segment_l nx $segment_count guard 0]
 set mim_master [make_device sky130::sky130_fd_pr__cap_mim_m3_1 w $mim_w l $mim_l nx 1 ny 1]
 
-lassign [cell_bbox $string_master] string_left string_bottom string_right string_top
-set segment_pitch [expr {($string_right - $string_left - $segment_w) / ($segment_count - 1)}]
-lassign [probe $string_master m1 $string_left [expr {$string_top - 1.0}] [expr {$string_left + $segment_pitch - $rule(grid)}] $string_top] \
-    head_left - head_right -
-set head_offset [expr {$head_left - $string_left}]
-set head_width [expr {$head_right - $head_left}]
+set string_geometry [segment_geometry $string_master $segment_count $segment_w]
+lassign [dict values [dict filter $string_geometry key left bottom right top]] string_left string_bottom string_right string_top
+set segment_pitch [dict get $string_geometry pitch]
+set head_offset [dict get $string_geometry head_offset]
+set head_width [dict get $string_geometry head_width]
 
 lassign [cell_bbox $mim_master] mim_left mim_bottom mim_right mim_top
 lassign [probe $mim_master m4 [expr {$mim_right - 1.0}] -0.005 $mim_right 0.005] plate_tap_left - - -

@@ -65,6 +65,17 @@ proc riser {x from to} {
     reach $to $x
 }
 
+# n-well rings of a row pair, each tied from its corner nearest the bundle between them
+proc well_pair {left right upper_bottom upper_top lower_bottom lower_top upper_key lower_key} {
+    global rule
+    tap_ring n $left $upper_bottom $right $upper_top
+    tie $left $upper_bottom $upper_key
+    well $left $upper_bottom $right $upper_top
+    tap_ring n $left $lower_bottom $right $lower_top
+    tie $left [expr {$lower_top - $rule(tap)}] $lower_key
+    well $left $lower_bottom $right $lower_top
+}
+
 proc well {x1 y1 x2 y2} {
     global rule
     set margin $rule(tap_nwell)
@@ -182,12 +193,7 @@ foreach centre $unit_centres group $unit_order {
     device $pmos_unit ${group}_lower$slot $centre $lower_diff a:vdd a:$drain a:pb 1
     incr slot
 }
-tap_ring n $ring_left $upper_bottom $unit_ring_right $upper_top
-tie $ring_left $upper_bottom a:vdd
-well $ring_left $upper_bottom $unit_ring_right $upper_top
-tap_ring n $ring_left $lower_bottom $unit_ring_right $lower_top
-tie $ring_left [expr {$lower_top - $rule(tap)}] a:vdd
-well $ring_left $lower_bottom $unit_ring_right $lower_top
+well_pair $ring_left $unit_ring_right $upper_bottom $upper_top $lower_bottom $lower_top a:vdd a:vdd
 
 # pair rows, wells tied to common
 set pair_nets_of [dict create plus {stage1 inp} minus {mirror inn} dummy {common common}]
@@ -199,12 +205,8 @@ foreach centre $pair_centres upper $pair_upper_order lower $pair_lower_order {
     device $pmos_pair pair_lower$slot $centre $pair_lower_diff b:lower_common b:lower_$drain b:lower_$gate 1
     incr slot
 }
-tap_ring n $pair_ring_left $pair_upper_bottom $pair_ring_right $pair_upper_top
-tie $pair_ring_left $pair_upper_bottom b:common
-well $pair_ring_left $pair_upper_bottom $pair_ring_right $pair_upper_top
-tap_ring n $pair_ring_left $pair_lower_bottom $pair_ring_right $pair_lower_top
-tie $pair_ring_left [expr {$pair_lower_top - $rule(tap)}] b:lower_common
-well $pair_ring_left $pair_lower_bottom $pair_ring_right $pair_lower_top
+well_pair $pair_ring_left $pair_ring_right $pair_upper_bottom $pair_upper_top \
+    $pair_lower_bottom $pair_lower_top b:common b:lower_common
 
 # upper and lower pair tracks joined a quarter pitch off the unit centres, clear of the gate stacks
 foreach net $pair_nets centre [lrange $pair_centres 0 [llength $pair_nets]-1] {

@@ -300,6 +300,16 @@ proc snake_heads {order chain_start chain_end chain_count {join _}} {
     return $heads
 }
 
+# pitch of a generated array of resistor segments, and where the first segment's head sits on metal1
+proc segment_geometry {master count width} {
+    global rule
+    lassign [cell_bbox $master] left bottom right top
+    set pitch [expr {($right - $left - $width) / ($count - 1)}]
+    lassign [probe $master m1 $left [expr {$top - 1.0}] [expr {$left + $pitch - $rule(grid)}] $top] head_left - head_right -
+    return [dict create left $left bottom $bottom right $right top $top pitch $pitch \
+        head_offset [expr {$head_left - $left}] head_width [expr {$head_right - $head_left}]]
+}
+
 # metal1 stubs from every head to its side track, as {side net} -> the stubs' x
 proc head_stubs {heads x_first pitch head_offset head_width top_y bottom_y side_tracks track_of} {
     set spans [dict create]

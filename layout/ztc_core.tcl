@@ -58,12 +58,11 @@ set segment_count [expr {$rn_segments + $rp_segments + $rg_segments + 2 * $dummy
 set divider_master [make_device $segment_device w $segment_w l $segment_l nx $segment_count guard 0]
 set mim_master [make_device sky130::sky130_fd_pr__cap_mim_m3_1 w $mim_w l $mim_l nx 1 ny 1]
 
-lassign [cell_bbox $divider_master] div_left div_bottom div_right div_top
-set segment_pitch [expr {($div_right - $div_left - $segment_w) / ($segment_count - 1)}]
-lassign [probe $divider_master m1 $div_left [expr {$div_top - 1.0}] [expr {$div_left + $segment_pitch - $rule(grid)}] $div_top] \
-    head_left - head_right -
-set head_offset [expr {$head_left - $div_left}]
-set head_width [expr {$head_right - $head_left}]
+set divider_geometry [segment_geometry $divider_master $segment_count $segment_w]
+lassign [dict values [dict filter $divider_geometry key left bottom right top]] div_left div_bottom div_right div_top
+set segment_pitch [dict get $divider_geometry pitch]
+set head_offset [dict get $divider_geometry head_offset]
+set head_width [dict get $divider_geometry head_width]
 
 lassign [cell_bbox $mim_master] mim_left mim_bottom mim_right mim_top
 set mim_pitch [expr {$mim_top - $mim_bottom + $mim_gap}]
