@@ -417,7 +417,7 @@ smaller loop gain at 10 kHz lowers the worst PSRR from 38.0 to 35.7 dB.
 The sensitive nodes are stage1 and the zero between Rz and the Miller
 plates. Extra capacitance on stage1 costs 4.4 degrees of margin at 30 pF per
 picofarad at ff_hot, and on zero 0.6 degrees (loads bench at ff_hot with a
-capacitor added to the schematic buffer). The wiring on stage1 is held under
+capacitor added to the schematic buffer of 51512a5). The wiring on stage1 is held under
 1 pF, which keeps 62 degrees, and on zero under 3 pF. The drawn buffer
 carries 82 fF on stage1 and 302 fF on zero, 286 fF of it to the output.
 
@@ -631,7 +631,7 @@ The nodes whose wiring moves a row have the limits below. Those of stage1
 and zero were measured after the buffer's first layout and before the bias
 generator went into the whole reference. Stage1 costs 4.4 degrees of margin at
 30 pF per picofarad and zero 0.6 degrees (loads bench at ff_hot with a
-capacitor added to the schematic buffer). pb and ng set the wake-up through
+capacitor added to the schematic buffer of 51512a5). pb and ng set the wake-up through
 the charge that the kick moves, so their wiring is held to 2 % of the gate
 capacitance they carry. The trim gates hold a static code, so only their
 coupling matters.

@@ -352,12 +352,15 @@ VREF overshoot after a short power-down (attempts)
     fell to 1.15 V against 1.29 V, VN and VP ran near 1.6 V, and VC rose to
     0.616 V for some 10 us. First attempt, the kick weakened (XPS 0.42 um
     wide, 1, 2 and 4 um long): 11.0, 9.3 and 6.8 % at tt, with the
-    start-up in the ramp 1 to 6 us slower. Second attempt, the kick ended by
-    a copy of the multiplier's mirror into hold (XPH, gate pm, 1 to 5 um
-    wide and 4 um long): at 5 um the peak fell under 0.4 % but the wake-up
-    after 1 us took 51.8 us at ss_cold, and at 2 um the peak was still
-    9.0 % at ff_hot while the start-up took 46.1 to 48.0 us over 10 samples
-    at ss_cold. The kick's overshoot of VN and VP is what charges VC's
+    start-up in the ramp 1 to 6 us slower (wake bench at tt on 2d82a3c with
+    the buffer's first, leaking lift of stage1). Second attempt, the kick
+    ended by a copy of the multiplier's mirror into hold (XPH, gate pm, 1 to
+    5 um wide and 4 um long): at 5 um the peak fell under 0.4 % but the
+    wake-up after 1 us took 51.8 us at ss_cold, and at 2 um the peak was
+    still 9.0 % at ff_hot while the start-up took 46.1 to 48.0 us over 10
+    samples at ss_cold (wake and start-up benches on 29f2e1e with the
+    variant applied, four tail units and the same lift, bias and buffer as
+    schematics). The kick's overshoot of VN and VP is what charges VC's
     filter (5.5 to 8 us per e-fold) within the 50 us, so ending it early
     trades the peak for start-up time. Third attempt, at the buffer: the
     tail cut to four units and stage1 lifted to a threshold under pd. The
@@ -366,9 +369,9 @@ VREF overshoot after a short power-down (attempts)
     its charge with the Miller capacitor, so VC waits about 0.3 V low and
     the kick's overshoot only brings it up sooner, as after a long
     power-down. The peak after 1 us is then 0 to 3.2 % at every corner
-    and crossing and the wake-up after 1 us 10 to 22 us (wake bench,
-    nominal, schematic bias and buffer, core and mux extracted). The kick is
-    left as it was.
+    and crossing and the wake-up after 1 us 10 to 22 us (wake bench on
+    98ae415 with the buffer of 51512a5, nominal, schematic bias and buffer,
+    core and mux extracted). The kick is left as it was.
 
 Stage1 lifted in power-down leaked through the input pair
     The first cut of the buffer's power-down lift was an nfet from VDD to
