@@ -15,22 +15,22 @@ copy of the bias current.
 
 .. image:: vref_temperature.png
 
-=========================================  ==================  ================
-Parameter (all corners and crossings)      Value               Source
-=========================================  ==================  ================
-Output voltage, untrimmed, tt              0.5509 V            extracted blocks
-Temperature coefficient after trim (box)   21.7 ppm/C at most  extracted blocks
-TC after two-point trim, per part (box)    25.8 ppm/C at most  extracted blocks
-Output voltage after trim, -20 to 85 C     0.5328 to 0.5589 V  extracted blocks
-Line regulation, 1.6 to 1.98 V             0.53 %/V at most    extracted blocks
-Supply current, tt                         17.5 uA             extracted blocks
-PSRR at 10 kHz                             35.7 dB at least    extracted blocks
-Output noise, 10 Hz to 100 kHz             85.3 uVrms at most  extracted blocks
-Start-up to 1%                             40.3 us at most     extracted blocks
-Supply current in power-down, tt           0.89 nA             extracted blocks
-Wake-up from EN to 1%                      32.9 us at most     extracted blocks
-Peak of VREF over its final value          4.1 % at most       extracted blocks
-=========================================  ==================  ================
+=====================================================  ==================  ================
+Parameter (all corners and crossings)                  Value               Source
+=====================================================  ==================  ================
+Output voltage, untrimmed, tt                          0.5509 V            extracted blocks
+Temperature coefficient after trim (box)               21.7 ppm/C at most  extracted blocks
+TC after two-point trim, per part (box)                25.8 ppm/C at most  extracted blocks
+Output voltage after trim, -20 to 85 C                 0.5328 to 0.5589 V  extracted blocks
+Line regulation, 1.6 to 1.98 V                         0.53 %/V at most    extracted blocks
+Supply current, tt                                     17.5 uA             extracted blocks
+PSRR at 10 kHz                                         35.7 dB at least    extracted blocks
+Output noise, 10 Hz to 100 kHz                         85.3 uVrms at most  extracted blocks
+Start-up to 1%                                         40.3 us at most     extracted blocks
+Supply current in power-down, tt                       0.89 nA             extracted blocks
+Wake-up from EN to 1%                                  32.9 us at most     extracted blocks
+Peak of VREF over its final value at 20 pF and 1 MOhm  4.1 % at most       extracted blocks
+=====================================================  ==================  ================
 
 Every figure in this datasheet comes from ``signoff run
 signoff/algebraicref.toml`` of commit 1ec917c (SIGNOFF OPEN, with the
@@ -87,7 +87,8 @@ VREF       output     0.55 V reference, for 20 pF in parallel with 1 MOhm; pulle
 EN         input      high: the reference runs; low: power-down. CMOS levels of VDD
 TRIM[3:0]  input      static trim code, CMOS levels of VDD; code 8 untrimmed
 TSEL[1:0]  input      test select: 00 off, 01 VN, 10 VP, 11 bias copy
-TPIN       analog     tester pin, high impedance when TSEL is 00 or EN is low
+TPIN       analog     tester pin, kept between VSS and VDD; high impedance when TSEL
+                      is 00 or EN is low
 =========  =========  ============================================================
 
 Operating conditions
@@ -229,7 +230,7 @@ is tt. The output load is 20 pF in parallel with 1 MOhm unless stated.
      - extracted blocks
    * - Peak of VREF over its final value
      - highest after the ramp, with EN in the ramp and after 100 us, 1 ms
-       and 1 us of power-down
+       and 1 us of power-down, at 20 pF and 1 MOhm
      -
      - 1.76
      - 4.07
@@ -382,6 +383,9 @@ stage takes the load, so VREF jumps to 0.44 V at 12.2 us and falls back to
 which charges through the divider's 1.1 MOhm into the VC filter, and is
 within 1% at 26.1 us to 26.7 us over the ten samples at tt.
 
+With a lighter load the start-up jump is larger and carries VREF well above
+its final value.
+
 Power-down
 ----------
 
@@ -501,6 +505,11 @@ Step  Reading                     TSEL   TRIM   TPIN                Wait before
 5     VP at code 12 (VP_high)     10     12     read, 10 pF         100 us
 6     write the picked code       00     code   off
 ====  ==========================  =====  =====  ==================  ============
+
+TPIN is left open while VDD ramps, and the tester connects its 0.9 V force
+only once VDD is up, in this procedure and in the two-point procedure below.
+A force held through the supply ramp delayed the start-up past 50 us when
+hot, and at fs, 1.6 V and 85 C the reference failed to start.
 
 The waits are those of the start-up row (50 us, counted from the later of
 the supply and EN) and of the test pin row (100 us after a select). The trim search (``algebraicref/model.py``):

@@ -41,7 +41,7 @@ The figures below come from a whole `signoff run signoff/algebraicref.toml` of c
 | Power-down current (project row) | at most 1 uA, 0.1 uA at tt | 68 nA; 0.89 nA at tt | ff_hot | extracted blocks |
 | Wake-up from EN after 100 us of power-down (project row) | at most 50 us | 32.1 us | ff_hot_low, 10 samples a corner | extracted blocks |
 | Wake-up after 1 ms and after 1 us of power-down (project rows) | at most 50 us | 32.9 us and 22.1 us | ff_hot_low, ff_hot | extracted blocks |
-| VREF peak over its final value after 1 us of power-down (project row) | at most 5 % | 4.1 % | ff_hot | extracted blocks |
+| VREF peak over its final value after 1 us of power-down, at 20 pF and 1 MOhm (project row) | at most 5 % | 4.1 % | ff_hot | extracted blocks |
 | Start-up with EN rising in the supply ramp (project row) | at most 50 us | 40.1 us | ff_hot_low | extracted blocks |
 | Start-up at the crossings (project row) | at most 50 us | 40.3 us | ff_hot_low, 10 samples | extracted blocks |
 | VREF back within 0.1 % after a change of TSEL (project row) | at most 100 us | 47.7 us | ff_hot_low | extracted blocks |
