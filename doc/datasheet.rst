@@ -509,7 +509,9 @@ Step  Reading                     TSEL   TRIM   TPIN                Wait before
 TPIN is left open while VDD ramps, and the tester connects its 0.9 V force
 only once VDD is up, in this procedure and in the two-point procedure below.
 A force held through the supply ramp delayed the start-up past 50 us when
-hot, and at fs, 1.6 V and 85 C the reference failed to start.
+hot, and at fs, 1.6 V and 85 C the reference failed to start (single runs
+with the blocks extracted, started from the operating point with the force
+on; no bench of the project forces TPIN during a ramp).
 
 The waits are those of the start-up row (50 us, counted from the later of
 the supply and EN) and of the test pin row (100 us after a select). The trim search (``algebraicref/model.py``):
